@@ -1,0 +1,62 @@
+* Leabit burst conversion
+* Four DC levels, one a frame: -399 mV, 0 V, +100.4 mV (a sub-ADC threshold)
+* and +399 mV. The codes go to codes.txt; scripts/codes.tcl prints err_lsb.
+
+.include cells/residue.sp
+.include cells/leabit.sp
+.include tb/ctrl.inc
+
+.param tclk=33.333n
+.param tstart=5n
+* The level of frame j holds from clock 8 + 32 j until its sampling edge
+.param tlevel1={tstart + tclk*40 + 2n}
+.param tlevel2={tstart + tclk*72 + 2n}
+.param tlevel3={tstart + tclk*104 + 2n}
+.param tstop={tstart + tclk*137 + 5n}
+
+* Supplies
+vdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* References through 50 ohm
+vrefp_src refp_src 0 0.8
+rrefp refp_src vrefp 50
+vrefn_src refn_src 0 0.4
+rrefn refn_src vrefn 50
+vcm_src cm_src 0 0.6
+rcm cm_src vcm 50
+
+* Clock through 50 ohm, 200 ps edges
+vclk clk_src 0 pulse(0 {dvdd} {tstart} 200p 200p {tclk/2 - 200p} {tclk})
+rclk clk_src clk 50
+
+* Reset and power-down
+vrst rst_n 0 pwl(0 0 20n 0 20.2n {dvdd})
+vpd pd 0 0
+
+* Differential input through 100 ohm per side, 200 ps edges
+vinp_src inp_src 0 pwl(0 0.4005 {tlevel1} 0.4005 {tlevel1 + 200p} 0.6
++ {tlevel2} 0.6 {tlevel2 + 200p} 0.6502 {tlevel3} 0.6502 {tlevel3 + 200p} 0.7995)
+vinn_src inn_src 0 pwl(0 0.7995 {tlevel1} 0.7995 {tlevel1 + 200p} 0.6
++ {tlevel2} 0.6 {tlevel2 + 200p} 0.5498 {tlevel3} 0.5498 {tlevel3 + 200p} 0.4005)
+rinp inp_src vinp 100
+rinn inn_src vinn 100
+
+* Macro and controller
+xmacro vdd 0 vinp vinn vrefp vrefn vcm clk pd_a trk s a h cmp_en dacp dacn init initb dh dl leabit
+xctrl dvdd 0 clk rst_n pd dh dl pd_a trk s a h cmp_en dacp dacn init initb valid ctrl
+
+.tran 50p {tstop}
+
+.control
+set num_threads=1
+save vdd#branch valid xmacro.o2p xmacro.o2n xmacro.o1p xmacro.o1n
+run
+rusage totcputime
+
+* Average analog power over three whole frames
+meas tran i_avg avg vdd#branch from=438.33n to=3638.3n
+let p = -i_avg * 1000 * v(vdd)[0]
+echo "p_mw = $&p"
+.endc
+.end
