@@ -46,7 +46,7 @@ rinn inn_src vinn 100
 xmacro vdd 0 vinp vinn vrefp vrefn vcm clk pd_a trk s a h cmp_en dacp dacn init initb dh dl leabit
 xctrl dvdd 0 clk rst_n pd dh dl pd_a trk s a h cmp_en dacp dacn init initb valid ctrl
 
-.tran 50p {tstop}
+.tran 1n {tstop}
 
 .control
 set num_threads=1

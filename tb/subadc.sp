@@ -1,0 +1,195 @@
+* Leabit sub-ADC testbench
+
+* Supplies
+vdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* References through 50 ohm
+vrefp_src refp_src 0 0.8
+rrefp refp_src vrefp 50
+vrefn_src refn_src 0 0.4
+rrefn refn_src vrefn 50
+vcm_src cm_src 0 0.6
+rcm cm_src vcm 50
+
+* Input through 100 ohm per side, 200 ps edges
+* Slots of 20 ns from 5 ns, two strobes each: -105 -95 -105 +95 +105 +95 mV,
+* then ramps of 1 mV a strobe from +80 mV and from -120 mV.
+vinp_src inp_src 0 pwl(0 0.5475 25n 0.5475 25.2n 0.5525 45n 0.5525 45.2n 0.5475
++ 65n 0.5475 65.2n 0.6475 85n 0.6475 85.2n 0.6525 105n 0.6525 105.2n 0.6475
++ 245n 0.6475 245.2n 0.63975 655n 0.66025 655.2n 0.53976 1065n 0.56025)
+vinn_src inn_src 0 pwl(0 0.6525 25n 0.6525 25.2n 0.6475 45n 0.6475 45.2n 0.6525
++ 65n 0.6525 65.2n 0.5525 85n 0.5525 85.2n 0.5475 105n 0.5475 105.2n 0.5525
++ 245n 0.5525 245.2n 0.56025 655n 0.53975 655.2n 0.66024 1065n 0.63975)
+rinp inp_src vinp 100
+rinn inn_src vinn 100
+
+* OTA1 output stand-in through 300 ohm, the same six slots from 125 ns
+vo1p_src o1p_src 0 pwl(0 0.6 125n 0.6 125.2n 0.5475 145n 0.5475 145.2n 0.5525
++ 165n 0.5525 165.2n 0.5475 185n 0.5475 185.2n 0.6475 205n 0.6475 205.2n 0.6525
++ 225n 0.6525 225.2n 0.6475)
+vo1n_src o1n_src 0 pwl(0 0.6 125n 0.6 125.2n 0.6525 145n 0.6525 145.2n 0.6475
++ 165n 0.6475 165.2n 0.6525 185n 0.6525 185.2n 0.5525 205n 0.5525 205.2n 0.5475
++ 225n 0.5475 225.2n 0.5525)
+ro1p o1p_src o1p 300
+ro1n o1n_src o1n 300
+
+* Phases and strobe on dvdd
+* Track until 122 ns, phase H from 124 ns to 242 ns, track again from 244 ns
+* to 1090 ns, then pd. The strobe rises every 10 ns from 10 ns to 1060 ns.
+vptrk ptrk_src 0 pwl(0 {dvdd} 122n {dvdd} 122.2n 0 244n 0 244.2n {dvdd} 1090n {dvdd} 1090.2n 0)
+vptrkb ptrkb_src 0 pwl(0 0 122n 0 122.2n {dvdd} 244n {dvdd} 244.2n 0 1090n 0 1090.2n {dvdd})
+vph ph_src 0 pwl(0 0 124n 0 124.2n {dvdd} 242n {dvdd} 242.2n 0)
+vphb phb_src 0 pwl(0 {dvdd} 124n {dvdd} 124.2n 0 242n 0 242.2n {dvdd})
+vstrobe strobe_src 0 pulse(0 {dvdd} 10n 200p 200p 4.8n 10n 106)
+vpd pd_src 0 pwl(0 0 1092n 0 1092.2n {dvdd})
+xbuf_ptrk ptrk ptrk_src dvdd 0 sg13g2_buf_4
+xbuf_ptrkb ptrkb ptrkb_src dvdd 0 sg13g2_buf_4
+xbuf_ph ph ph_src dvdd 0 sg13g2_buf_4
+xbuf_phb phb phb_src dvdd 0 sg13g2_buf_4
+xbuf_strobe strobe strobe_src dvdd 0 sg13g2_buf_4
+xbuf_pd pd pd_src dvdd 0 sg13g2_buf_4
+
+* Sub-ADC
+xdut vdd 0 vinp vinn o1p o1n ptrk ptrkb ph phb vrefp vrefn vcm strobe pd dh dl subadc
+
+* Controller input cells and wires
+xload_dh dh_load dh dvdd 0 sg13g2_buf_1
+xload_dl dl_load dl dvdd 0 sg13g2_buf_1
+xw_dh dh 0 cparasitic c=10f
+xw_dl dl 0 cparasitic c=10f
+xw_strobe strobe 0 cparasitic c=10f
+
+.control
+set num_threads=1
+save vdd#branch vrefp_src#branch vdd vinp vinn strobe dh dl
+tran 100p 1170n
+rusage totcputime
+let half = 0.5*v(vdd)[0]
+
+* Measure the decisions at 5 mV overdrive, slot start as td
+echo "subadc: measuring decisions"
+let starts = vector(9)
+let starts[0] = 25n
+let starts[1] = 45n
+let starts[2] = 85n
+let starts[3] = 105n
+let starts[4] = 125n
+let starts[5] = 145n
+let starts[6] = 165n
+let starts[7] = 205n
+let starts[8] = 225n
+let decide = vector(9)
+let found = 1
+let k = 0
+while k lt 9
+  let td = starts[k]
+  let ts = -1
+  let to = -1
+  meas tran ts when v(strobe)=$&half rise=1 td=$&td > /dev/null
+  if k eq 0
+    meas tran to when v(dl)=$&half rise=1 td=$&td > /dev/null
+  end
+  if k eq 1
+    meas tran to when v(dl)=$&half fall=1 td=$&td > /dev/null
+  end
+  if k eq 2
+    meas tran to when v(dh)=$&half rise=1 td=$&td > /dev/null
+  end
+  if k eq 3
+    meas tran to when v(dh)=$&half fall=1 td=$&td > /dev/null
+  end
+  if k eq 4
+    meas tran to when v(dl)=$&half fall=1 td=$&td > /dev/null
+  end
+  if k eq 5
+    meas tran to when v(dl)=$&half rise=1 td=$&td > /dev/null
+  end
+  if k eq 6
+    meas tran to when v(dl)=$&half fall=1 td=$&td > /dev/null
+  end
+  if k eq 7
+    meas tran to when v(dh)=$&half rise=1 td=$&td > /dev/null
+  end
+  if k eq 8
+    meas tran to when v(dh)=$&half fall=1 td=$&td > /dev/null
+  end
+  let found = found * (ts gt 0) * (to gt 0)
+  let decide[k] = to - ts
+  let k = k + 1
+end
+
+* Measure the thresholds from the first flip of each ramp
+echo "subadc: measuring thresholds"
+let flip_hi = -1
+let flip_lo = -1
+meas tran flip_hi when v(dh)=$&half rise=1 td=246n > /dev/null
+meas tran flip_lo when v(dl)=$&half rise=1 td=661n > /dev/null
+let found = found * (flip_hi gt 250n) * (flip_lo gt 660n)
+let thr = vector(2)
+if found gt 0
+  let at_hi = 250n + floor((flip_hi - 250n)/10n)*10n + 0.1n
+  let at_hi_before = at_hi - 10n
+  let at_lo = 660n + floor((flip_lo - 660n)/10n)*10n + 0.1n
+  let at_lo_before = at_lo - 10n
+  let found = found * (at_hi_before gt 250n) * (at_lo_before gt 660n)
+  let ats = vector(4)
+  let ats[0] = at_hi
+  let ats[1] = at_hi_before
+  let ats[2] = at_lo
+  let ats[3] = at_lo_before
+  let vd = vector(4)
+  let j = 0
+  while j lt 4
+    let at = ats[j]
+    let vp = -1
+    let vn = -1
+    meas tran vp find v(vinp) at=$&at > /dev/null
+    meas tran vn find v(vinn) at=$&at > /dev/null
+    let found = found * (vp gt 0) * (vn gt 0)
+    let vd[j] = vp - vn
+    let j = j + 1
+  end
+  let v1 = vd[0]
+  let v2 = vd[1]
+  let v3 = vd[2]
+  let v4 = vd[3]
+  let thr[0] = (v1 + v2)/2
+  let thr[1] = (v3 + v4)/2
+end
+
+* Measure supply and ladder currents, strobed, quiet and asleep
+let i_run = 1
+let i_quiet = 1
+let i_sleep = 1
+let i_ladder = 1
+let i_ref_sleep = 1
+meas tran i_run avg vdd#branch from=250n to=650n > /dev/null
+meas tran i_quiet avg vdd#branch from=1070n to=1090n > /dev/null
+meas tran i_sleep avg vdd#branch from=1110n to=1160n > /dev/null
+meas tran i_ladder avg vrefp_src#branch from=250n to=650n > /dev/null
+meas tran i_ref_sleep avg vrefp_src#branch from=1110n to=1160n > /dev/null
+let found = found * (i_run lt 1) * (i_quiet lt 1) * (i_sleep lt 1) * (i_ladder lt 1) * (i_ref_sleep lt 1)
+
+* Report, with the strobe energy scaled to 10 strobes in each 32-clock frame
+if found gt 0
+  let t_decide_ns = vecmax(decide) * 1e9
+  let thr_hi_mv = thr[0] * 1e3
+  let thr_lo_mv = thr[1] * 1e3
+  let i_pd_ua = -i_sleep * 1e6
+  let i_ref_pd_ua = -i_ref_sleep * 1e6
+  let i_ladder_ua = -i_ladder * 1e6
+  let e_strobe = (i_quiet - i_run) * v(vdd)[0] * 10n
+  let p_uw = (-i_quiet * v(vdd)[0] + e_strobe * 9.375e6 + 0.4 * i_ladder_ua * 1e-6) * 1e6
+  echo "t_decide_ns = $&t_decide_ns"
+  echo "thr_hi_mv = $&thr_hi_mv"
+  echo "thr_lo_mv = $&thr_lo_mv"
+  echo "i_pd_ua = $&i_pd_ua"
+  echo "i_ref_pd_ua = $&i_ref_pd_ua"
+  echo "i_ladder_ua = $&i_ladder_ua"
+  echo "p_uw = $&p_uw"
+else
+  echo "subadc: a decision, a flip or a current was not found, no figures"
+end
+.endc
+.end
