@@ -50,7 +50,7 @@ xctrl dvdd 0 clk rst_n pd dh dl pd_a trk s a h cmp_en dacp dacn init initb valid
 
 .control
 set num_threads=1
-save vdd#branch valid xmacro.o2p xmacro.o2n xmacro.o1p xmacro.o1n
+save vdd vdd#branch valid xmacro.o2p xmacro.o2n xmacro.o1p xmacro.o1n
 run
 rusage totcputime
 
