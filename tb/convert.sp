@@ -52,7 +52,7 @@ xctrl dvdd 0 clk rst_n pd dh dl pd_a trk s a h cmp_en dacp dacn init initb valid
 set num_threads=1
 save vdd vdd#branch valid xmacro.o2p xmacro.o2n xmacro.o1p xmacro.o1n
 run
-rusage totcputime
+rusage time
 
 * Average analog power over three whole frames
 meas tran i_avg avg vdd#branch from=438.33n to=3638.3n

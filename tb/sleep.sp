@@ -51,7 +51,7 @@ xctrl dvdd 0 clk rst_n pd dh dl pd_a trk s a h cmp_en dacp dacn init initb valid
 set num_threads=1
 save vdd#branch pd_a
 run
-rusage totcputime
+rusage time
 
 * Awake before power-down, as a check that the macro was running
 meas tran i_awake avg vdd#branch from=200n to=270n

@@ -48,7 +48,7 @@ xctrl dvdd 0 clk rst_n pd dh dl pd_a trk s a h cmp_en dacp dacn init initb valid
 set num_threads=1
 save vdd#branch valid xmacro.ptrke xmacro.vcmfb xmacro.vbn
 run
-rusage totcputime
+rusage time
 
 * State of the bias at the first sampling instant
 meas tran t_sample when v(xmacro.ptrke)=0.6 fall=1
