@@ -16,10 +16,12 @@ $(COSIM): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
 
-# Benches at one corner
+# Run one bench at one corner, then list the codes of a burst or wake run
 convert wake sleep gain ota bias phasegen subadc ron: rtl
-	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
-	@cat build/signoff/leabit.sim.$@/spec/$@/$(CORNER)/post.log 2>/dev/null | grep '^level' || true
+	@status=0; \
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 || status=$$?; \
+	grep -hs '^level' build/signoff/leabit.sim.$@/spec/$@/$(CORNER)/post.log; \
+	exit $$status
 
 # Project tests
 unit:
