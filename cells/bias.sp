@@ -1,44 +1,74 @@
-* Constant-gm bias
+* Bias with a mixed reference
 .subckt bias vdd vss pd vbn vbnc vbp vbpc vcmfb
 
-* Set the reference current
-* The PMOS diode is the vbp line itself, at the density of the OTA fold sources.
-xq1 nb nb vss vss sg13_lv_nmos w=10u l=1u ng=2 $ 20 uA
-xq2 vbp nb nr vss sg13_lv_nmos w=40u l=1u ng=8 $ K = 4
-xr0 nr nrs vss rppd w=2u l=28u $ sets 20 uA at typical
+* Set the constant-gm current
+xq1 nb nb vss vss sg13_lv_nmos w=10u l=1u ng=2 $ 23 uA at typical
+xq2 pg nb nr vss sg13_lv_nmos w=40u l=1u ng=8 $ K = 4
+xr0 nr nrs vss rppd w=2u l=28u
 xq0 nrs pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ opens the core in power-down, where xq2 leaked 0.6 uA at fast_hot
-xq3 vbp vbp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2
-xq4 nb vbp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2
+xq3 pg pg vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2
+xq4 nb pg vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2
 
-* Start the core
-* The weak pull-up draws about 0.8 uA while awake and is off in power-down.
-xsu1 sx nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ holds sx low once nb is up, also at slow_cold
+* Set the VGS over R current
+xv1 vd vg vss vss sg13_lv_nmos w=4u l=1u ng=1 $ its VGS across xrv sets 7 uA at typical
+xv2 pv vd vg vss sg13_lv_nmos w=4u l=1u ng=1
+xrv vg vss vss rppd w=0.5u l=85u
+xv3 pv pv vdd vdd sg13_lv_pmos w=5u l=0.3u ng=1
+xv4 vd pv vdd vdd sg13_lv_pmos w=5u l=0.3u ng=1
+
+* Start both loops
+* sx stays high until both nb and vg are up. The weak pull-up draws about 0.8 uA
+* while awake and is off in power-down. The pv kick ends on vg, because a kick to
+* vss held pv at the level of vg after a supply ramp at slow_cold and stalled the
+* loop.
+xsu1 sx nb sxm vss sg13_lv_nmos w=2u l=0.5u ng=1
+xsu5 sxm vg vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 xsu2 sx pd vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 $ long for a weak pull-up
-xsu3 vbp sx vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ kicks vbp down from vdd
+xsu3 pg sx vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ kicks pg down from vdd
+xsu6 pv sx vg vss sg13_lv_nmos w=2u l=0.13u ng=1 $ kicks pv down into vg, so the kick current itself lifts vg
 xsu4 sx pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* Drive the NMOS line
-xpn pn1 vbp vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3 $ 30 uA
-xpnk vbn vbn pn1 vdd sg13_lv_pmos w=15u l=0.3u ng=3 $ cascode holds the mirror VSD near the diode's
+* Sum the two into the NMOS line
+* The constant-gm current falls to 0.63 of its typical value at slow_cold and the
+* VGS over R current rises by 15 %, so the sum spreads only from 0.83 (slow_cold)
+* to 1.19 (fast_hot). The cascode gate is on vbnc, because with vbn there the
+* mirror fell into triode at slow_cold.
+xpna pn1 pg vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2 $ 18 uA of constant-gm current
+xpnb pn1 pv vdd vdd sg13_lv_pmos w=12u l=0.3u ng=1 $ 17 uA of VGS over R current
+xpnk vbn vbnc pn1 vdd sg13_lv_pmos w=15u l=0.3u ng=3 $ holds the mirror VSD near the diodes'
 xdn vbn vbn vss vss sg13_lv_nmos w=12u l=0.3u ng=3 $ density of the OTA tail
 
+* Drive the PMOS line
+xvbn mvb vbn vss vss sg13_lv_nmos w=8u l=0.3u ng=2
+xvbc vbp vd mvb vss sg13_lv_nmos w=10u l=0.3u ng=2 $ vd tracks vbn plus a VGS, so mvb sits near vbn
+xvb vbp vbp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2 $ 22 uA, the density of the OTA fold sources
+
 * Drive the CMFB line
-* An eighth of one OTA side is copied here. The fold source current minus half
-* the tail current flows into a replica of the sink.
-xcfp cf1 vbp vdd vdd sg13_lv_pmos w=8.8u l=0.3u ng=2 $ an eighth of a fold source
-xcfk vcmfb vbn cf1 vdd sg13_lv_pmos w=8.8u l=0.3u ng=2
-xcfn vcmfb vbn vss vss sg13_lv_nmos w=4u l=0.3u ng=1 $ an eighth of half the tail
+* An eighth of one OTA side is copied here. The fold source current minus the
+* current of an input device flows into a replica of the sink. The input device
+* copy has its gate at half the supply, so its tail copy sits near the VDS of the
+* OTA tail. With the tail copy on vcmfb instead, the slow_cold tail copy drew 24 %
+* more than the OTA half tail.
+xcfp rf vbp vdd vdd sg13_lv_pmos w=8.8u l=0.3u ng=2 $ an eighth of a fold source
+xcfi rf cmref cft vss sg13_lv_nmos w=7.5u l=0.5u ng=2 $ an eighth of an input device
+xcfn cft vbn vss vss sg13_lv_nmos w=4u l=0.3u ng=1 $ an eighth of half the tail
+xcfk vcmfb vbn rf vdd sg13_lv_pmos w=8.8u l=0.3u ng=2 $ gate on vbn keeps rf near the fold node level at slow_cold
 xcfd vcmfb vcmfb vss vss sg13_lv_nmos w=4u l=0.5u ng=1 $ an eighth of a sink
+
+* Stand in for VCM
+xrcm1 vdd cmref vss rppd w=0.5u l=200u $ about 100 kohm each, 6 uA
+xrcm2 cmref cmrs vss rppd w=0.5u l=200u
+xcms cmrs pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ opens the divider in power-down
 
 * Set the sink drain level
 xpnc pnc1 vbp vdd vdd sg13_lv_pmos w=5u l=0.3u ng=1 $ 10 uA
-xpnck vbnc vbn pnc1 vdd sg13_lv_pmos w=5u l=0.3u ng=1
+xpnck vbnc vbnc pnc1 vdd sg13_lv_pmos w=5u l=0.3u ng=1 $ gate on vbnc for the same reason as xpnk
 xrnc vbnc vss vss rppd w=0.5u l=42u $ 0.23 V at typical, tracks the sink VDSAT with the current
 
 * Set the fold node level
-xnpc npc1 nb vss vss sg13_lv_nmos w=5u l=1u ng=1 $ 10 uA
+xnpc npc1 vbn vss vss sg13_lv_nmos w=4u l=0.3u ng=1 $ 11 uA from the summed line
 xnpck vbpc vbp npc1 vss sg13_lv_nmos w=5u l=0.3u ng=1 $ cascode holds the mirror VDS near the diode's
-xrpc vdd vbpc vss rppd w=0.5u l=39u $ 0.24 V below vdd at typical
+xrpc vdd vbpc vss rppd w=0.5u l=39u $ 0.23 V below vdd at typical
 
 * Invert pd
 xpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -46,10 +76,14 @@ xpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * Hold every line at its off rail in power-down
 xzn1 nb pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xzn5 vg pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xzn6 vd pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xzn2 vbn pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xzn3 vcmfb pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xzn4 vbnc pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xzp1 pg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xzp2 vbp pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xzp4 pv pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xzp3 vbpc pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * Delay pd for the wake pulse

@@ -84,11 +84,26 @@ xr2tnp rtn cf2b outn vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xr2bnn rbn cf2 cmc vss sg13_lv_nmos w=1u l=0.13u ng=1
 xr2bnp rbn cf2b cmc vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
+* Preset the refresh capacitors
+* OTA2 shares its refresh capacitors on phase A before any phase S has charged them,
+* so init charges them as cf1 would.
+xi1tpn rtp init vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
+xi1tpp rtp initb vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xi1bpn rbp init vcmfb vss sg13_lv_nmos w=1u l=0.13u ng=1
+xi1bpp rbp initb vcmfb vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xi1tnn rtn init vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
+xi1tnp rtn initb vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xi1bnn rbn init vcmfb vss sg13_lv_nmos w=1u l=0.13u ng=1
+xi1bnp rbn initb vcmfb vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
 * Preset the sense capacitors
-xipn outp init vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 $ presets within one clock of the wake count
-xipp outp initb vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xinn outn init vcm vss sg13_lv_nmos w=2u l=0.13u ng=1
-xinp outn initb vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* With cmc held on vcmfb the OTA in reset drives its own output common mode, and
+* the output switches must sink the difference. 2 um switches let the outputs sit
+* at 0.73 V at slow_cold.
+xipn outp init vcm vss sg13_lv_nmos w=10u l=0.13u ng=1 $ 3.5 kohm at slow_cold
+xipp outp initb vcm vdd sg13_lv_pmos w=10u l=0.13u ng=1
+xinn outn init vcm vss sg13_lv_nmos w=10u l=0.13u ng=1
+xinp outn initb vcm vdd sg13_lv_pmos w=10u l=0.13u ng=1
 xicn cmc init vcmfb vss sg13_lv_nmos w=2u l=0.13u ng=1
 xicp cmc initb vcmfb vdd sg13_lv_pmos w=2u l=0.13u ng=1
 

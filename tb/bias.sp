@@ -67,6 +67,12 @@ tran 0.2n 2.75u 0 0.5n
 let iref = v(xbias.nr)
 let iota = i(vam1) + i(vam2)
 
+* Take the final values after the pd release
+* Both settling times are judged against these, so a start-up that lands in a
+* wrong operating point after the ramp shows as not settled.
+meas tran iref2 find v(xbias.nr) at=2.75u
+meas tran iota2 find iota at=2.75u
+
 * Settle after the supply ramp
 * Time counts from the instant vdd crosses 90 % of its final value.
 let v90 = 0.9*v(vdd)[length(time)-1]
@@ -74,7 +80,7 @@ meas tran t90 when v(vdd)=$&v90 cross=1
 let tend1 = 1.6u
 meas tran iref1 find v(xbias.nr) at=1.6u
 meas tran iota1 find iota at=1.6u
-let out1 = (abs(iref/iref1 - 1) gt 0.02) or (abs(iota/iota1 - 1) gt 0.02)
+let out1 = (abs(iref/iref2 - 1) gt 0.02) or (abs(iota/iota2 - 1) gt 0.02)
 let in1 = (time ge t90) and (time le tend1)
 let tlast1 = vecmax(out1*in1*time)
 let ts1 = 1e9*(tlast1 - t90)
@@ -92,8 +98,6 @@ let ipdo = 1e6*ipdo
 * Time counts from the middle of the pd edge at the buffer input.
 let tpd = 2.35u + 100p
 let tend2 = 2.75u
-meas tran iref2 find v(xbias.nr) at=2.75u
-meas tran iota2 find iota at=2.75u
 let out2 = (abs(iref/iref2 - 1) gt 0.02) or (abs(iota/iota2 - 1) gt 0.02)
 let in2 = (time ge tpd) and (time le tend2)
 let tlast2 = vecmax(out2*in2*time)

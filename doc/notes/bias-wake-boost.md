@@ -7,7 +7,10 @@ typical, against 39 ns with the boost disabled. The lines slew within about 10 n
 a longer pulse only adds a second settling step when it ends. The delay resistor was
 cut from 150 um to 50 um, which shortens the pulse to about 8 ns.
 
-Settling after pd release is now 39 ns at typical, 44 ns at slow_cold and 35 ns at
-fast_hot. With the present line currents the boost shows no measurable gain over a
-disabled boost, and the remaining time is set by the start-up of the core, whose
-current overshoots before it settles.
+With the constant-gm core alone, settling after pd release was 39 ns at typical,
+44 ns at slow_cold and 35 ns at fast_hot. The boost showed no measurable gain over a
+disabled boost, and the remaining time was set by the start-up of the core, whose
+current overshoots before it settles. With the second reference loop
+(`bias-reference-spread.md`) it is 61 ns at typical, 89 ns at slow_cold and 37 ns at
+fast_hot, because both loops have to start. Start-up after a supply ramp at slow_cold
+is open (`bias-startup-deadlock.md`).

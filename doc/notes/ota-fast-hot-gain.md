@@ -10,4 +10,10 @@ fast_hot, which also moved vbpc 0.43 V below vdd.
 The fix has four parts. The core PMOS diode is now the vbp line, at the density of
 the fold sources. The mirrors that feed vbn, vbnc and vcmfb are cascoded. The tail,
 fold sources and sinks were scaled down by 0.8. The input pair moved to L = 0.5 um
-and the booster mirrors to L = 4 um. The fast_hot run now gives 72.7 dB.
+and the booster mirrors to L = 4 um. The fast_hot run then gave 72.7 dB.
+
+The summed reference (`bias-reference-spread.md`) lowered the fast_hot current to
+1.19 times its typical value, and each OTA now draws 0.574 mA there instead of
+0.72 mA. vbp is again a diode fed by an NMOS copy, but the copy is cascoded from vd of
+the VGS over R loop, which keeps its VDS within 65 mV of the vbn diode at every
+corner. The fast_hot run now gives 76.4 dB.

@@ -24,3 +24,7 @@ fast_hot error comes from the OTA gain, since err_a_pct is 0.134 %.
 bottom plates to vcmfb), for example by closing the cf1 switches while `init` is
 high. The same first share happens after every wake-up in the macro, so the fix
 belongs in the `ota` cell and not in the bench.
+
+The `ota` cell now closes the refresh presets while `init` is high (see
+`ota-refresh-preset.md`), and the fast_hot gain run then gave err_pct = 0.079 %
+with offset_mv = 0.058.
