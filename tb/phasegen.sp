@@ -58,27 +58,34 @@ xdut vdd 0 clk pd trk s a h cmp_en
 + ptrk ptrkb ptrke ptrkeb pa pab pae paeb ph phb phe pheb ps psb pse pseb pr2 pr2b strobe
 + phasegen
 
-* Switch gate loads, 0.6 pF on main lines and complements, 0.3 pF on early lines
-xl_ptrk ptrk 0 cap_cmim w=19.9u l=19.9u
-xl_ptrkb ptrkb 0 cap_cmim w=19.9u l=19.9u
-xl_pa pa 0 cap_cmim w=19.9u l=19.9u
-xl_pab pab 0 cap_cmim w=19.9u l=19.9u
-xl_ph ph 0 cap_cmim w=19.9u l=19.9u
-xl_phb phb 0 cap_cmim w=19.9u l=19.9u
-xl_ps ps 0 cap_cmim w=19.9u l=19.9u
-xl_psb psb 0 cap_cmim w=19.9u l=19.9u
-xl_pr2 pr2 0 cap_cmim w=19.9u l=19.9u
-xl_pr2b pr2b 0 cap_cmim w=19.9u l=19.9u
-xl_ptrke ptrke 0 cap_cmim w=14.1u l=14.1u
-xl_ptrkeb ptrkeb 0 cap_cmim w=14.1u l=14.1u
-xl_pae pae 0 cap_cmim w=14.1u l=14.1u
-xl_paeb paeb 0 cap_cmim w=14.1u l=14.1u
-xl_phe phe 0 cap_cmim w=14.1u l=14.1u
-xl_pheb pheb 0 cap_cmim w=14.1u l=14.1u
-xl_pse pse 0 cap_cmim w=14.1u l=14.1u
-xl_pseb pseb 0 cap_cmim w=14.1u l=14.1u
+* Load each line with its switch gates
+* The plates stand for the gate widths of the switch network, the sub-ADC mux
+* and the OTA refresh switches at about 1.1 fF per um. Each complement carries
+* the same load as its phase.
+xl_ptrk ptrk 0 cap_cmim w=5.4u l=5.4u
+xl_ptrkb ptrkb 0 cap_cmim w=5.4u l=5.4u
+xl_pa pa 0 cap_cmim w=9.1u l=9.1u
+xl_pab pab 0 cap_cmim w=9.1u l=9.1u
+xl_ph ph 0 cap_cmim w=8.9u l=8.9u
+xl_phb phb 0 cap_cmim w=8.9u l=8.9u
+xl_ps ps 0 cap_cmim w=14.1u l=14.1u
+xl_psb psb 0 cap_cmim w=14.1u l=14.1u
+xl_pr2 pr2 0 cap_cmim w=6.5u l=6.5u
+xl_pr2b pr2b 0 cap_cmim w=6.5u l=6.5u
+xl_ptrke ptrke 0 cap_cmim w=6.5u l=6.5u
+xl_ptrkeb ptrkeb 0 cap_cmim w=6.5u l=6.5u
+xl_pae pae 0 cap_cmim w=4.4u l=4.4u
+xl_paeb paeb 0 cap_cmim w=4.4u l=4.4u
+xl_phe phe 0 cap_cmim w=4.4u l=4.4u
+xl_pheb pheb 0 cap_cmim w=4.4u l=4.4u
+xl_pse pse 0 cap_cmim w=6.5u l=6.5u
+xl_pseb pseb 0 cap_cmim w=6.5u l=6.5u
 
-* Strobe load, two comparator clock inputs of the sub-ADC
+* Load the sub-ADC mux with its wires and the two comparator clock inputs
+xsub_ptrk ptrk 0 cparasitic c=40f
+xsub_ptrkb ptrkb 0 cparasitic c=40f
+xsub_ph ph 0 cparasitic c=40f
+xsub_phb phb 0 cparasitic c=40f
 xl_strobe strobe 0 cap_cmim w=5.1u l=5.1u
 
 * Phase wires across the switch array
@@ -108,7 +115,7 @@ xw_strobe strobe 0 cparasitic c=10f
 
 .control
 set num_threads=1
-save vdd#branch vdd clk ptrk ptrke pa pae ph phe ps pse pr2 strobe
+save vdd#branch vdd clk ptrk ptrke ptrkeb pa pae paeb ph phe pheb ps pse pseb pr2 strobe
 tran 100p 505n
 rusage totcputime
 let half = 0.5*v(vdd)[0]
@@ -162,6 +169,31 @@ meas tran e_h1 when v(phe)=$&half fall=1 > /dev/null
 meas tran e_h2 when v(phe)=$&half fall=2 > /dev/null
 meas tran e_s1 when v(pse)=$&half fall=1 > /dev/null
 
+* Measure the early ramps, 10 % to 90 %
+let lo = 0.1*v(vdd)[0]
+let hi = 0.9*v(vdd)[0]
+let ramps = vector(8)
+let ramp_found = 1
+let ramp_index = 0
+foreach line ptrke pae phe pse
+  let t_hi = -1
+  let t_lo = -1
+  meas tran t_hi when v($line)=$&hi fall=1 > /dev/null
+  meas tran t_lo when v($line)=$&lo fall=1 > /dev/null
+  let ramp_found = ramp_found * (t_hi gt 0) * (t_lo gt 0)
+  let ramps[ramp_index] = t_lo - t_hi
+  let ramp_index = ramp_index + 1
+end
+foreach line ptrkeb paeb pheb pseb
+  let t_hi = -1
+  let t_lo = -1
+  meas tran t_lo when v($line)=$&lo rise=1 > /dev/null
+  meas tran t_hi when v($line)=$&hi rise=1 > /dev/null
+  let ramp_found = ramp_found * (t_hi gt 0) * (t_lo gt 0)
+  let ramps[ramp_index] = t_hi - t_lo
+  let ramp_index = ramp_index + 1
+end
+
 * Measure the strobes
 let sr1 = -1
 let sr2 = -1
@@ -192,7 +224,7 @@ let found = (f_trk1 gt 0) * (f_trk2 gt 0) * (f_a1 gt 0) * (f_a2 gt 0) * (f_h1 gt
 let found = found * (f_s1 gt 0) * (f_pr21 gt 0) * (r_a1 gt 0) * (r_a2 gt 0) * (r_h1 gt 0)
 let found = found * (r_h2 gt 0) * (r_s1 gt 0) * (r_trk1 gt 0) * (r_pr21 gt 0)
 let found = found * (e_trk1 gt 0) * (e_a1 gt 0) * (e_a2 gt 0) * (e_h1 gt 0) * (e_h2 gt 0) * (e_s1 gt 0)
-let found = found * (sr3 gt 0) * (sf3 gt 0) * (i_run lt 1) * (i_sleep lt 1)
+let found = found * (sr3 gt 0) * (sf3 gt 0) * (i_run lt 1) * (i_sleep lt 1) * ramp_found
 
 if found gt 0
   * Gaps between main phases in frame order, and both ps edges against pr2
@@ -226,12 +258,17 @@ if found gt 0
   let strobe_ns = vecmin(widths) * 1e9
   let strobe_max_ns = vecmax(widths) * 1e9
 
+  let ramp_ns = vecmin(ramps) * 1e9
+  let ramp_max_ns = vecmax(ramps) * 1e9
+
   let i_pd_ua = -i_sleep * 1e6
   let p_uw = -i_run * v(vdd)[0] * 1e6
 
   echo "gap_ns = $&gap_ns"
   echo "gap_max_ns = $&gap_max_ns"
   echo "early_ns = $&early_ns"
+  echo "ramp_ns = $&ramp_ns"
+  echo "ramp_max_ns = $&ramp_max_ns"
   echo "strobe_ns = $&strobe_ns"
   echo "strobe_max_ns = $&strobe_max_ns"
   echo "i_pd_ua = $&i_pd_ua"

@@ -21,5 +21,7 @@ slow_cold against 0.07 ns at fast_hot.
 The resistor now hangs directly on the driven phase line, a wide first inverter
 senses the RC node, and the idle flags go into one five-high NMOS stack per phase
 (unused inputs tied to vdd). The line driver has two stages after a NAND2. The gap
-is now 2.09 ns to 2.12 ns at typical, 2.71 ns to 2.76 ns at slow_cold and 1.67 ns
-to 1.70 ns at fast_hot. The rppd length in `pg_idle` sets the gap.
+was then 2.09 ns to 2.12 ns at typical, 2.71 ns to 2.76 ns at slow_cold and 1.67 ns
+to 1.70 ns at fast_hot. The rppd length in `pg_idle` sets the gap. The gated rails of
+the leakage fix later moved these figures, and the note on the phase gap after rail
+gating gives the current ones.
