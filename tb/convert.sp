@@ -6,6 +6,11 @@
 .include cells/leabit.sp
 .include tb/ctrl.inc
 
+* Solve the operating point by gmin stepping, with 1 Tohm from every node to
+* ground. The whole macro found no operating point at slow_cold with either
+* option alone. The shunts draw a few nA at most.
+.option noopiter rshunt=1e12
+
 .param tclk=33.333n
 .param tstart=5n
 * The level of frame j holds from clock 8 + 32 j until its sampling edge
