@@ -1,6 +1,4 @@
 * Leabit burst conversion
-* Four DC levels, one a frame: -399 mV, 0 V, +100.4 mV (a sub-ADC threshold)
-* and +399 mV. The codes go to codes.txt; scripts/codes.tcl prints err_lsb.
 
 .include cells/residue.sp
 .include cells/leabit.sp
@@ -40,6 +38,9 @@ vrst rst_n 0 pwl(0 0 20n 0 20.2n {dvdd})
 vpd pd 0 0
 
 * Differential input through 100 ohm per side, 200 ps edges
+* The levels are -399 mV, 0 V, +100.4 mV (a sub-ADC threshold) and +399 mV.
+* The controller writes each code to codes.txt, and scripts/codes.tcl compares
+* them with these levels.
 vinp_src inp_src 0 pwl(0 0.4005 {tlevel1} 0.4005 {tlevel1 + 200p} 0.6
 + {tlevel2} 0.6 {tlevel2 + 200p} 0.6502 {tlevel3} 0.6502 {tlevel3 + 200p} 0.7995)
 vinn_src inn_src 0 pwl(0 0.7995 {tlevel1} 0.7995 {tlevel1 + 200p} 0.6

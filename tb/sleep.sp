@@ -1,7 +1,4 @@
 * Leabit sleep current
-* The macro wakes, then pd rises and the clock stops 2 ns later, before the
-* synchroniser sees an edge; the current is taken with the clock stopped and
-* again once the clock runs on in power-down.
 
 .include cells/residue.sp
 .include cells/leabit.sp
@@ -30,7 +27,9 @@ rrefn refn_src vrefn 50
 vcm_src cm_src 0 0.6
 rcm cm_src vcm 50
 
-* Clock through 50 ohm, 200 ps edges, stopped low from tsleep + 2 ns to tresume
+* Clock through 50 ohm, 200 ps edges
+* The clock stops 2 ns after pd rises, before the synchroniser sees an edge,
+* and runs again at tresume with pd still high.
 vclk clk_run 0 pulse(0 {dvdd} {tstart} 200p 200p {tclk/2 - 200p} {tclk})
 vgate clk_gate 0 pwl(0 1 {tsleep + 2n} 1 {tsleep + 2.2n} 0 {tresume} 0 {tresume + 200p} 1)
 bclk clk_src 0 v = v(clk_run) * v(clk_gate)

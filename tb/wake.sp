@@ -1,7 +1,4 @@
 * Leabit wake-up
-* pd falls 0.5 ns after a rising clock edge, the worst phase for the
-* synchroniser, with +360 mV at the input (x = 0.9, residues 0.8, 0.6, 0.2,
-* 0.4) so that an unready core cannot land on the right code.
 
 .include cells/residue.sp
 .include cells/leabit.sp
@@ -34,10 +31,14 @@ vclk clk_src 0 pulse(0 {dvdd} {tstart} 200p 200p {tclk/2 - 200p} {tclk})
 rclk clk_src clk 50
 
 * Reset, then the power-down release
+* pd falls 0.6 ns after a rising clock edge, the worst phase for the
+* synchroniser. scripts/codes.tcl takes trelease as its -release time.
 vrst rst_n 0 pwl(0 0 20n 0 20.2n {dvdd})
 vpd pd 0 pwl(0 {dvdd} {trelease} {dvdd} {trelease + 200p} 0)
 
 * Differential input of +360 mV through 100 ohm per side
+* At x = 0.9 the residues are 0.8, 0.6, 0.2 and 0.4, so a core that is not
+* ready cannot land on the right code.
 vinp_src inp_src 0 0.78
 vinn_src inn_src 0 0.42
 rinp inp_src vinp 100
