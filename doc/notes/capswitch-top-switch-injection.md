@@ -34,3 +34,9 @@ The slow_cold figure rose from 0.211 % to 0.386 %. In that run OTA1 works with i
 output common mode near 0.75 V and settles slowly, and with the behavioural OTA the
 same change moved slow_cold only from 0.177 % to 0.185 %. A slower fall of the
 early phases would reduce the injection error further.
+
+The early phases now fall as ramps of about 0.4 ns from the phase generator, and
+the top switches are 20 um in two fingers, with 1.7 kohm at slow_cold. Together with
+wider bottom switches (`capswitch-sampling-switches.md`) the gain runs give 0.097 %
+at typical, 0.084 % at slow_cold and 0.069 % at fast_hot. The wider gates also slow
+the ramps, because the early drivers of pae and phe were sized for 45 fF of line load.
