@@ -62,26 +62,26 @@ xc1p x1p c1pb cap_cmim w=18.2u l=18.2u
 xs1pn c1pb vdd o1p 0 sg13_lv_nmos w=30u l=0.13u ng=3
 xs1pp c1pb 0 o1p vdd sg13_lv_pmos w=30u l=0.13u ng=3
 xc2p x1p c2pb cap_cmim w=18.2u l=18.2u
-xs2pn c2pb vdd vcm 0 sg13_lv_nmos w=10u l=0.13u ng=1
-xs2pp c2pb 0 vcm vdd sg13_lv_pmos w=10u l=0.13u ng=1
+xs2pn c2pb vdd vcm 0 sg13_lv_nmos w=30u l=0.13u ng=3
+xs2pp c2pb 0 vcm vdd sg13_lv_pmos w=30u l=0.13u ng=3
 xc3p c3pt c3pb cap_cmim w=18.2u l=18.2u
-xs3pn c3pb vdd o1p 0 sg13_lv_nmos w=10u l=0.13u ng=1
-xs3pp c3pb 0 o1p vdd sg13_lv_pmos w=10u l=0.13u ng=1
-xs3tn c3pt vdd vcm 0 sg13_lv_nmos w=10u l=0.13u ng=1
-xs3tp c3pt 0 vcm vdd sg13_lv_pmos w=10u l=0.13u ng=1
+xs3pn c3pb vdd o1p 0 sg13_lv_nmos w=30u l=0.13u ng=3
+xs3pp c3pb 0 o1p vdd sg13_lv_pmos w=30u l=0.13u ng=3
+xs3tn c3pt vdd vcm 0 sg13_lv_nmos w=20u l=0.13u ng=2
+xs3tp c3pt 0 vcm vdd sg13_lv_pmos w=20u l=0.13u ng=2
 xpx1p x1p 0 cparasitic c=0.25p
 xpo1p o1p 0 cparasitic c=0.2p
 xc1n x1n c1nb cap_cmim w=18.2u l=18.2u
 xs1nn c1nb vdd o1n 0 sg13_lv_nmos w=30u l=0.13u ng=3
 xs1np c1nb 0 o1n vdd sg13_lv_pmos w=30u l=0.13u ng=3
 xc2n x1n c2nb cap_cmim w=18.2u l=18.2u
-xs2nn c2nb vdd vcm 0 sg13_lv_nmos w=10u l=0.13u ng=1
-xs2np c2nb 0 vcm vdd sg13_lv_pmos w=10u l=0.13u ng=1
+xs2nn c2nb vdd vcm 0 sg13_lv_nmos w=30u l=0.13u ng=3
+xs2np c2nb 0 vcm vdd sg13_lv_pmos w=30u l=0.13u ng=3
 xc3n c3nt c3nb cap_cmim w=18.2u l=18.2u
-xs3nn c3nb vdd o1n 0 sg13_lv_nmos w=10u l=0.13u ng=1
-xs3np c3nb 0 o1n vdd sg13_lv_pmos w=10u l=0.13u ng=1
-xs3un c3nt vdd vcm 0 sg13_lv_nmos w=10u l=0.13u ng=1
-xs3up c3nt 0 vcm vdd sg13_lv_pmos w=10u l=0.13u ng=1
+xs3nn c3nb vdd o1n 0 sg13_lv_nmos w=30u l=0.13u ng=3
+xs3np c3nb 0 o1n vdd sg13_lv_pmos w=30u l=0.13u ng=3
+xs3un c3nt vdd vcm 0 sg13_lv_nmos w=20u l=0.13u ng=2
+xs3up c3nt 0 vcm vdd sg13_lv_pmos w=20u l=0.13u ng=2
 xpx1n x1n 0 cparasitic c=0.25p
 xpo1n o1n 0 cparasitic c=0.2p
 
@@ -89,39 +89,39 @@ xpo1n o1n 0 cparasitic c=0.2p
 * C3 and C4 are flipped around OTA2 through a bottom and a top switch each, and the
 * bottoms of C1 and C2 sample o2 with their tops on the reset OTA1.
 xa3p a3pt a3pb cap_cmim w=18.2u l=18.2u
-xa3pbn a3pb vdd o2p 0 sg13_lv_nmos w=10u l=0.13u ng=1
-xa3pbp a3pb 0 o2p vdd sg13_lv_pmos w=10u l=0.13u ng=1
-xa3ptn a3pt vdd x2p 0 sg13_lv_nmos w=10u l=0.13u ng=1
-xa3ptp a3pt 0 x2p vdd sg13_lv_pmos w=10u l=0.13u ng=1
+xa3pbn a3pb vdd o2p 0 sg13_lv_nmos w=30u l=0.13u ng=3
+xa3pbp a3pb 0 o2p vdd sg13_lv_pmos w=30u l=0.13u ng=3
+xa3ptn a3pt vdd x2p 0 sg13_lv_nmos w=30u l=0.13u ng=3
+xa3ptp a3pt 0 x2p vdd sg13_lv_pmos w=30u l=0.13u ng=3
 xa4p a4pt a4pb cap_cmim w=18.2u l=18.2u
-xa4pbn a4pb vdd o2p 0 sg13_lv_nmos w=10u l=0.13u ng=1
-xa4pbp a4pb 0 o2p vdd sg13_lv_pmos w=10u l=0.13u ng=1
-xa4ptn a4pt vdd x2p 0 sg13_lv_nmos w=10u l=0.13u ng=1
-xa4ptp a4pt 0 x2p vdd sg13_lv_pmos w=10u l=0.13u ng=1
+xa4pbn a4pb vdd o2p 0 sg13_lv_nmos w=30u l=0.13u ng=3
+xa4pbp a4pb 0 o2p vdd sg13_lv_pmos w=30u l=0.13u ng=3
+xa4ptn a4pt vdd x2p 0 sg13_lv_nmos w=30u l=0.13u ng=3
+xa4ptp a4pt 0 x2p vdd sg13_lv_pmos w=30u l=0.13u ng=3
 xa1p vcm a1pb cap_cmim w=18.2u l=18.2u
-xa1pn a1pb vdd o2p 0 sg13_lv_nmos w=10u l=0.13u ng=1
-xa1pp a1pb 0 o2p vdd sg13_lv_pmos w=10u l=0.13u ng=1
+xa1pn a1pb vdd o2p 0 sg13_lv_nmos w=30u l=0.13u ng=3
+xa1pp a1pb 0 o2p vdd sg13_lv_pmos w=30u l=0.13u ng=3
 xa2p vcm a2pb cap_cmim w=18.2u l=18.2u
-xa2pn a2pb vdd o2p 0 sg13_lv_nmos w=10u l=0.13u ng=1
-xa2pp a2pb 0 o2p vdd sg13_lv_pmos w=10u l=0.13u ng=1
+xa2pn a2pb vdd o2p 0 sg13_lv_nmos w=30u l=0.13u ng=3
+xa2pp a2pb 0 o2p vdd sg13_lv_pmos w=30u l=0.13u ng=3
 xpx2p x2p 0 cparasitic c=0.25p
 xpo2p o2p 0 cparasitic c=0.05p
 xa3n a3nt a3nb cap_cmim w=18.2u l=18.2u
-xa3nbn a3nb vdd o2n 0 sg13_lv_nmos w=10u l=0.13u ng=1
-xa3nbp a3nb 0 o2n vdd sg13_lv_pmos w=10u l=0.13u ng=1
-xa3ntn a3nt vdd x2n 0 sg13_lv_nmos w=10u l=0.13u ng=1
-xa3ntp a3nt 0 x2n vdd sg13_lv_pmos w=10u l=0.13u ng=1
+xa3nbn a3nb vdd o2n 0 sg13_lv_nmos w=30u l=0.13u ng=3
+xa3nbp a3nb 0 o2n vdd sg13_lv_pmos w=30u l=0.13u ng=3
+xa3ntn a3nt vdd x2n 0 sg13_lv_nmos w=30u l=0.13u ng=3
+xa3ntp a3nt 0 x2n vdd sg13_lv_pmos w=30u l=0.13u ng=3
 xa4n a4nt a4nb cap_cmim w=18.2u l=18.2u
-xa4nbn a4nb vdd o2n 0 sg13_lv_nmos w=10u l=0.13u ng=1
-xa4nbp a4nb 0 o2n vdd sg13_lv_pmos w=10u l=0.13u ng=1
-xa4ntn a4nt vdd x2n 0 sg13_lv_nmos w=10u l=0.13u ng=1
-xa4ntp a4nt 0 x2n vdd sg13_lv_pmos w=10u l=0.13u ng=1
+xa4nbn a4nb vdd o2n 0 sg13_lv_nmos w=30u l=0.13u ng=3
+xa4nbp a4nb 0 o2n vdd sg13_lv_pmos w=30u l=0.13u ng=3
+xa4ntn a4nt vdd x2n 0 sg13_lv_nmos w=30u l=0.13u ng=3
+xa4ntp a4nt 0 x2n vdd sg13_lv_pmos w=30u l=0.13u ng=3
 xa1n vcm a1nb cap_cmim w=18.2u l=18.2u
-xa1nn a1nb vdd o2n 0 sg13_lv_nmos w=10u l=0.13u ng=1
-xa1np a1nb 0 o2n vdd sg13_lv_pmos w=10u l=0.13u ng=1
+xa1nn a1nb vdd o2n 0 sg13_lv_nmos w=30u l=0.13u ng=3
+xa1np a1nb 0 o2n vdd sg13_lv_pmos w=30u l=0.13u ng=3
 xa2n vcm a2nb cap_cmim w=18.2u l=18.2u
-xa2nn a2nb vdd o2n 0 sg13_lv_nmos w=10u l=0.13u ng=1
-xa2np a2nb 0 o2n vdd sg13_lv_pmos w=10u l=0.13u ng=1
+xa2nn a2nb vdd o2n 0 sg13_lv_nmos w=30u l=0.13u ng=3
+xa2np a2nb 0 o2n vdd sg13_lv_pmos w=30u l=0.13u ng=3
 xpx2n x2n 0 cparasitic c=0.25p
 xpo2n o2n 0 cparasitic c=0.05p
 

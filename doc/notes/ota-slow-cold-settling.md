@@ -27,8 +27,10 @@ The bias now sums a constant-gm current and a VGS over R current
 gain run gives 0.322 % with err_a_pct of 0.116 %. With the phase generator of the
 earlier runs the same cells give 0.277 %.
 
-This is still open. Most of the remaining error lies outside phase A, in phases H
-and S, where C4 samples o1 and C1 and C2 sample o2 (through 10 um switches) at the
-same weak point of the gates. A stand-alone run of OTA1
-with 30 um C3 switches cut its slow_cold settling error by about a third, so wider
-sampling switches on o1 and o2, sized at 0.6 V and slow_cold, are the next step.
+Most of the remaining error lay outside phase A, in phases H and S, where C4
+samples o1 and C1 and C2 sample o2 (then through 10 um switches) at the same weak
+point of the gates. A stand-alone run of OTA1 with 30 um C3 switches cut its
+slow_cold settling error by about a third. The sampling and DAC switches were then
+widened (see `capswitch-sampling-switches.md`), and the slow_cold gain run gave
+err_pct = 0.084 % with err_a_pct = 0.045 %. The stand-in switches of `tb/ota.sp`
+follow the new sizes.
