@@ -37,7 +37,7 @@ if {[run make rtl] != 0} {
 step "project tests"
 set log [file join build tests.log]
 file mkdir build
-set status [catch {exec tclsh tests/all.tcl 2>@1 | tee $log >@ stdout} message]
+set status [catch {exec tclsh tests/all.tcl |& tee $log >@ stdout} message]
 set handle [open $log r]
 set text [read $handle]
 close $handle
@@ -55,7 +55,7 @@ foreach config [lsort [glob -directory signoff *.toml]] {
     set name [file rootname [file tail $config]]
     step "signoff run $config"
     set log [file join build signoff-$name.log]
-    catch {exec signoff run $config 2>@1 | tee $log >@ stdout}
+    catch {exec signoff run $config |& tee $log >@ stdout}
     set handle [open $log r]
     set lines [split [string trimright [read $handle]] "\n"]
     close $handle
