@@ -4,11 +4,6 @@
 .include cells/leabit.sp
 .include tb/ctrl.inc
 
-* Solve the operating point by gmin stepping, with 1 Tohm from every node to
-* ground. The whole macro found no operating point at slow_cold with either
-* option alone. The shunts draw a few nA at most.
-.option noopiter rshunt=1e12
-
 .param tclk=33.333n
 .param tstart=5n
 * The level of frame j holds from clock 8 + 32 j until its sampling edge
@@ -17,9 +12,12 @@
 .param tlevel3={tstart + tclk*104 + 2n}
 .param tstop={tstart + tclk*137 + 5n}
 
-* Supplies
-vdd vdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
+* Supplies ramped from zero
+* The run starts from all nodes at 0 V (uic) and powers up in 20 ns, because
+* the whole macro has no reliable DC operating point: gmin and source stepping
+* failed at slow_cold, and at typical once the phase generator gated its rails.
+vdd vdd 0 pwl(0 0 20n {vdd})
+vdvdd dvdd 0 pwl(0 0 20n {dvdd})
 
 * References through 50 ohm
 vrefp_src refp_src 0 0.8
@@ -52,7 +50,7 @@ rinn inn_src vinn 100
 xmacro vdd 0 vinp vinn vrefp vrefn vcm clk pd_a trk s a h cmp_en dacp dacn init initb dh dl leabit
 xctrl dvdd 0 clk rst_n pd dh dl pd_a trk s a h cmp_en dacp dacn init initb valid ctrl
 
-.tran 1n {tstop}
+.tran 1n {tstop} uic
 
 .control
 set num_threads=1
