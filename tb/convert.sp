@@ -59,8 +59,8 @@ run
 rusage time
 
 * Average analog power over three whole frames
-meas tran i_avg avg vdd#branch from=438.33n to=3638.3n
-let p = -i_avg * 1000 * v(vdd)[0]
-echo "p_mw = $&p"
+let power_mw = -v(vdd) * vdd#branch * 1000
+meas tran p_avg avg power_mw from=438.33n to=3638.3n
+echo "p_mw = $&p_avg"
 .endc
 .end

@@ -1,0 +1,162 @@
+# Leabit
+
+Leabit is a 10-bit cyclic ADC hard macro for IHP SG13G2. It converts one
+channel of a duty-cycled burst receiver at 937.5 kS/s from a 30 MHz clock,
+which is 32 clocks a conversion. Each residue cycle resolves 1.5 bits in a
+stage that uses capacitor error averaging: OTA1 amplifies the residue twice,
+with C1 and then C2 as its feedback capacitor, and OTA2 averages the two
+results on C3 and C4, so capacitor mismatch cancels to first order. Both OTAs
+are autozeroed. A small SystemVerilog controller sequences wake-up and the
+residue cycles and adds the redundant digits into the code. The macro wakes
+from power-down and delivers its first code within 1.5 us, and it draws under
+2 uA between packets.
+
+The circuits are hand-written SPICE on 1.2 V sg13_lv transistors, cap_cmim
+capacitors and rppd resistors. Nothing is drawn yet, so every figure below
+comes from schematics with junction areas and estimated wire loads.
+
+## Block diagram
+
+```
+ vinp/vinn --100R--+--> capswitch ---- caparray (C1 C2 per side for OTA1, C3 C4 for OTA2)
+                   |        |   \_____ OTA1, residue amplifier ---- o1p/o1n --+
+                   |        |_________ OTA2, averager ------------- o2p/o2n   |
+                   +--> subadc (mux: vin on ptrk, o1 on ph) --> dh, dl --> controller
+ clk --------------> phasegen <-- trk s a h cmp_en <-- controller (SystemVerilog)
+ pd ----------------------------------------> synchroniser, controller --> pd_a
+ bias (beta multiplier) --> vbn vbnc vbp vbpc vcmfb --> OTA1, OTA2
+ controller --> dacp dacn (to capswitch), cmfb_init (to both OTAs), data[9:0], valid
+```
+
+## Results
+
+The figures below come from the `signoff run` of `make test` on a clean clone
+(`build/signoff/leabit/spec/values.csv`), at the three corners of the
+specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C) and
+fast_hot (ff, 1.26 V, 85 C). Every figure is from the schematic. Where a row
+gives two figures, the first is OTA1 (or the pd release) and the second OTA2 (or
+the supply ramp). Units are those of the limit.
+
+| Row | Figure | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| `convert` | Burst conversion, worst error | at most 3 LSB | 0.99 | 0.78 | 0.99 |
+| `active` | Active power (mW) | at most 3.5 mW | 1.41, see below | | |
+| `wake_time` | Wake-up to the first code | at most 1.5 us | 1.366 | 1.366 | 1.366 |
+| `wake_error` | First code after wake-up, error | at most 3 LSB | 1.70 | 1.70 | 1.70 |
+| `sleep` | Sleep current, clock running | at most 2 uA | 0.042 | 0.009 | 1.149 |
+| `sleep_clock_stopped` | Sleep current, clock stopped with pd | at most 2 uA | 0.051 | 0.017 | 1.291 |
+| `gain` | Averaged interstage gain error | at most 0.25 % | 0.097 | 0.084 | 0.069 |
+| `ota_gain` | OTA DC gain, OTA1 / OTA2 | at least 66 dB | 77.4 / 77.4 | 78.3 / 78.3 | 76.4 / 76.2 |
+| `ota_phase_margin` | OTA phase margin, OTA1 / OTA2 | at least 60 deg | 77.9 / 74.0 | 86.4 / 77.7 | 74.3 / 71.4 |
+| `cmfb_phase_margin` | CMFB phase margin, OTA1 / OTA2 | at least 45 deg | 83.1 / 87.7 | 93.2 / 92.4 | 82.7 / 88.6 |
+| `bias_startup` | Bias settling, pd release / supply ramp | at most 250 ns | 59 / 67 | 77 / 85 | 46 / 63 |
+| `phase_gap` | Smallest phase gap | at least 1.5 ns | 1.99 | 2.61 | 1.60 |
+| `phase_gap_max` | Largest phase gap | at most 3 ns | 2.16 | 2.82 | 1.72 |
+| `comparator_decision` | Comparator decision at 5 mV | at most 3 ns | 0.57 | 0.83 | 0.44 |
+| `feedback_switch` | Feedback switch Ron times 1 pF | at most 2 ns | 0.21 | 1.17 | 0.10 |
+
+The burst codes were 0, 511, 641 and 1023 at typical and fast_hot and 0, 511,
+640 and 1023 at slow_cold, for ideal codes of 0.78, 511.50, 640.01 and 1022.22.
+In that run the active-power row failed, because the burst bench multiplied the
+average supply current by the supply voltage at its first time point, which is
+0 V once the supply ramps from zero. The average current over three frames was
+1.178 mA at typical, which is 1.41 mW at 1.2 V. The bench now averages v times i
+over the same frames. An earlier typical burst, with the supply at full value
+from the start, gave 1.39 mW.
+
+The gain row of the 20-sample mismatch run is open: samples 7 and 20 find no
+operating point in ngspice, and the 18 others give 0.082 % to 0.134 %. The wake
+stretch row (1.2 us) is missed at 1.366 us. The rows of the real-number model,
+the logic bench and the flow have no bench yet. `signoff/pending` lists these
+with everything else that is not built.
+
+## Running
+
+You need the tools of this machine's image: ngspice 45 with its XSPICE
+`d_cosim` code model and `ivlng`, Icarus Verilog 13 (built with libvvp),
+tclsh 8.6 with tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command. Only a run of `signoff` whose last
+line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that
+everything that failed stands in `signoff/pending`.
+
+Two commands do all the work on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make convert` | Runs the burst of four conversions at the typical corner and prints each code with its error. Set `CORNER=slow_cold` or `CORNER=fast_hot` for another corner. |
+| `make test` | Builds the controller from source, runs the project's own tests, runs `signoff run` whole on every configuration in `signoff/`, prints `signoff/pending` and ends with a line `N passed, N failed`. This is what `.ci/run` calls. |
+
+`make wake`, `make sleep`, `make gain`, `make ota`, `make bias`,
+`make phasegen`, `make subadc` and `make ron` run one bench at one corner in
+the same way. Each bench prints its figures as `name = number`, and the run
+folder is `build/signoff/leabit.sim.BENCH/`.
+
+## Ports
+
+The analog macro is the subcircuit `leabit` in `cells/leabit.sp`. The
+controller `rtl/leabit_ctrl.sv` drives it through output cells on `dvdd`.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `vdd vss` | supply | analog supply, 1.14 V to 1.26 V, and ground |
+| `vinp vinn` | in | differential input, 0.8 V peak-to-peak full scale at 0.6 V common mode |
+| `vrefp vrefn vcm` | in | 0.8 V, 0.4 V and 0.6 V references |
+| `clk` | in | 30 MHz clock, gated inside by `pd` |
+| `pd` | in | analog power-down (`pd_a` of the controller) |
+| `trk s a h cmp_en` | in | phase requests of the controller |
+| `dacp dacn` | in | registered DAC select of d(k) |
+| `init initb` | in | CMFB preset during the wake count (`cmfb_init` and its complement) |
+| `dh dl` | out | sub-ADC latches: x above +1/4, x above -1/4 |
+
+| Controller port | Direction | Meaning |
+|---|---|---|
+| `clk rst_n pd` | in | clock, reset, power-down request (asynchronous) |
+| `dh dl` | in | sub-ADC latches |
+| `pd_a` | out | analog power-down, set at once by `pd` or reset and released on the clock |
+| `trk s a h cmp_en` | out | phase requests |
+| `dacp dacn` | out | DAC select |
+| `cmfb_init` | out | CMFB preset |
+| `data[9:0] valid` | out | code and its one-clock strobe |
+
+The leaf cells keep the ports of the plan with these changes. `subadc` takes
+`ptrk ptrkb ph phb` in place of `trk`, so that its input mux switches on
+phases that change after the early phases. `phasegen` has one more output
+pair, `pr2 pr2b`, the reset of OTA2, which is high whenever `ps` is low and
+does not overlap it. `capswitch` names the plates it drives (`c1pb c2pb` and
+both plates of C3 and C4), since the tops of C1 and C2 sit on the summing
+nodes `x1p x1n` of OTA1.
+
+## Timing
+
+A conversion runs nine residue cycles of three clocks each, followed by six
+clocks of tracking. Clock n counts 0 to 31 within the frame and k runs 1 to 9.
+
+| n | Phase | What happens |
+|---|---|---|
+| 27 to 31, 0 | track | C1 and C2 sample the input while OTA1 is in reset. The sub-ADC decides d(1) at the falling edge of n = 0. |
+| 3k - 2 | A(k) | C1 is the feedback capacitor and C2 takes the DAC level. C3 samples o1. |
+| 3k - 1 | H(k) | C2 is the feedback capacitor and C1 takes the DAC level. C4 samples o1, and the sub-ADC decides d(k + 1). |
+| 3k, k < 9 | S(k + 1) | C3 and C4 in parallel are the feedback of OTA2. C1 and C2 sample o2 while OTA1 is in reset. |
+
+The controller takes d(k) at the rising edge that starts A(k), accumulates
+acc = 2 acc + d(k) over ten decisions, and puts out
+clamp(floor((acc + 1)/2) + 511, 0, 1023) with a one-clock `valid` at n = 28.
+The ideal code of an input is vin/LSB + 511.5 with an LSB of 781.25 uV.
+
+After `pd` falls the controller needs up to three clocks to synchronise it,
+then tracks for W = 10 clocks while the bias settles and the CMFB is preset,
+and then converts. The first code therefore arrives 41 to 42 clocks (about
+1.37 us) after the release. A rising `pd` sets the synchroniser at once,
+so the macro powers down even when the clock stops with the request.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one subcircuit a file: `ota`, `bias`, `caparray`, `capswitch`, `subadc`, `phasegen`, and the levels above, `residue` and `leabit` |
+| `rtl/` | the controller and its `d_cosim` wrapper |
+| `tb/` | ngspice benches, and `ctrl.inc`, the controller with its output cells |
+| `scripts/` | `codes.tcl` (code errors of a run) and `test.tcl` (the test command) |
+| `signoff/` | `leabit.toml`, the locked limits and `pending` |
+| `tests/` | the project's own tests, with their inputs in `tests/cases/` |
+| `doc/` | design review table, CPU times, switch sweep and the notes on design failures |
