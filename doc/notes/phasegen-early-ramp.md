@@ -26,7 +26,7 @@ strong device. The length matters because narrow minimum-length devices spread t
 much over the corners. Into 80 fF a 1/0.3 um NMOS gave 10 % to 90 % falls of 0.36 ns,
 0.40 ns and 0.46 ns at fast_hot, typical and slow_cold, and a 0.4/0.13 um NMOS gave
 0.58 ns, 0.75 ns and 1.09 ns. The ramp moves the 50 % point of the early fall later,
-so the resistor of the lead delay in `pg_delay` went from 12 um to 17 um. The bench
+so the delay resistor in `pg_delay` that sets the early lead went from 12 um to 17 um. The bench
 now loads each line with its own gate estimate and prints the ramps as ramp_ns and
 ramp_max_ns.
 
