@@ -5,7 +5,7 @@ CORNER ?= typical
 RTL := rtl/leabit_ctrl.sv rtl/leabit_cosim.sv
 COSIM := build/rtl/leabit_cosim.vvp
 
-.PHONY: all rtl convert wake sleep gain ota bias phasegen subadc ron unit test clean
+.PHONY: all rtl layout convert wake sleep gain ota bias phasegen subadc ron unit test clean
 
 all: rtl
 
@@ -15,6 +15,17 @@ rtl: $(COSIM)
 $(COSIM): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
+
+# Drawn core
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/ota.gds build/layout/caparray.gds
+
+layout: $(LAYOUT)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(dir $@)
+	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 
 # Run one bench at one corner, then list the codes of a burst or wake run
 convert wake sleep gain ota bias phasegen subadc ron: rtl

@@ -33,11 +33,18 @@ if {[run make rtl] != 0} {
     incr failed
 }
 
+# Draw the core
+step "layout"
+if {[run make layout] != 0} {
+    puts "layout failed"
+    incr failed
+}
+
 # Own tests of the project's measurements
 step "project tests"
 set log [file join build tests.log]
 file mkdir build
-set status [catch {exec tclsh tests/all.tcl |& tee $log >@ stdout} message]
+catch {exec tclsh tests/all.tcl |& tee $log >@ stdout}
 set handle [open $log r]
 set text [read $handle]
 close $handle
