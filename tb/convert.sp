@@ -54,7 +54,7 @@ xctrl dvdd 0 clk rst_n pd dh dl pd_a trk s a h cmp_en dacp dacn init initb valid
 
 .control
 set num_threads=1
-save vdd vdd#branch valid xmacro.o2p xmacro.o2n xmacro.o1p xmacro.o1n
+save vdd vdd#branch vrefp_src#branch vrefn_src#branch valid xmacro.o2p xmacro.o2n xmacro.o1p xmacro.o1n
 run
 rusage time
 
@@ -62,5 +62,14 @@ rusage time
 let power_mw = -v(vdd) * vdd#branch * 1000
 meas tran p_avg avg power_mw from=438.33n to=3638.3n
 echo "p_mw = $&p_avg"
+
+* Average the reference currents over the same frames
+* Positive is drawn from vrefp and returned into vrefn.
+let irefp_ua = -vrefp_src#branch * 1e6
+let irefn_ua = vrefn_src#branch * 1e6
+meas tran i_refp avg irefp_ua from=438.33n to=3638.3n
+meas tran i_refn avg irefn_ua from=438.33n to=3638.3n
+echo "i_refp_ua = $&i_refp"
+echo "i_refn_ua = $&i_refn"
 .endc
 .end

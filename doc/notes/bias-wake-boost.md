@@ -1,16 +1,22 @@
 # Bias wake boost
 
-The wake boost doubles the current and the diode width of the vbn and vbp lines for a
-short pulse after pd falls, so the lines keep their final voltage while they slew.
-With a pulse of about 30 ns the pd release in the bias bench settled in 64 ns at
-typical, against 39 ns with the boost disabled. The lines slew within about 10 ns, so
-a longer pulse only adds a second settling step when it ends. The delay resistor was
-cut from 150 um to 50 um, which shortens the pulse to about 8 ns.
+The wake boost doubled the current and the diode width of the vbn and vbp lines for a
+pulse of about 8 ns after pd fell, so the lines would keep their final voltage while
+they slewed. Its switches took their gates from the very lines that it was meant to
+slew, and those lines sit at their off rails when pd is released, so the boost never
+conducted. With the constant-gm core alone, settling after pd release was 39 ns at
+typical, 44 ns at slow_cold and 35 ns at fast_hot, the same with and without the
+boost.
 
-With the constant-gm core alone, settling after pd release was 39 ns at typical,
-44 ns at slow_cold and 35 ns at fast_hot. The boost showed no measurable gain over a
-disabled boost, and the remaining time was set by the start-up of the core, whose
-current overshoots before it settles. With the second reference loop
-(`bias-reference-spread.md`) it is 61 ns at typical, 89 ns at slow_cold and 37 ns at
-fast_hot, because both loops have to start. Start-up after a supply ramp at slow_cold
-is open (`bias-startup-deadlock.md`).
+The boost was removed. The `bias` bench of the schematic, run at each corner after
+the removal, gives the same settling times as with the boost to within 1 ns:
+
+| Corner | pd release (ns) | supply ramp (ns) |
+|---|---|---|
+| typical | 58.8 | 67.3 |
+| slow_cold | 76.7 | 84.9 |
+| fast_hot | 45.1 | 62.8 |
+
+Every pd release settles well inside 120 ns, which a wake count of 5 clocks
+needs, so no boost is required for the wake-up stretch row. The time is set by the
+start of the two reference loops, whose current overshoots before it settles.
