@@ -5,7 +5,7 @@ CORNER ?= typical
 RTL := rtl/leabit_ctrl.sv rtl/leabit_cosim.sv
 COSIM := build/rtl/leabit_cosim.vvp
 
-.PHONY: all rtl layout convert wake sleep gain ota bias phasegen subadc ron unit test clean
+.PHONY: all rtl layout plots convert wake sleep gain gain_skew ota bias phasegen subadc ron unit test clean
 
 all: rtl
 
@@ -27,8 +27,14 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)
 	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 
+# Layout plots for the documents
+plots: $(LAYOUT)
+	for cell in ota caparray; do \
+	    QT_QPA_PLATFORM=offscreen klayout -zz -rd cell=$$cell -r scripts/plot_layout.py || exit 1; \
+	done
+
 # Run one bench at one corner, then list the codes of a burst or wake run
-convert wake sleep gain ota bias phasegen subadc ron: rtl
+convert wake sleep gain gain_skew ota bias phasegen subadc ron: rtl
 	@status=0; \
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 || status=$$?; \
 	grep -hs '^level' build/signoff/leabit.sim.$@/spec/$@/$(CORNER)/post.log; \
