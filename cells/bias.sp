@@ -61,14 +61,23 @@ xrcm2 cmref cmrs vss rppd w=0.5u l=200u
 xcms cmrs pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ opens the divider in power-down
 
 * Set the sink drain level
-xpnc pnc1 vbp vdd vdd sg13_lv_pmos w=5u l=0.3u ng=1 $ 10 uA
-xpnck vbnc vbnc pnc1 vdd sg13_lv_pmos w=5u l=0.3u ng=1 $ gate on vbnc for the same reason as xpnk
-xrnc vbnc vss vss rppd w=0.5u l=42u $ 0.23 V at typical, tracks the sink VDSAT with the current
+* xnca runs in triode under the wide xncb on the same gate, and its VDS grows with
+* the inversion level as a VDSAT does, so vbnc keeps every OTA sink just in
+* saturation at every corner. The feed comes from the core gates, because a feed
+* cascoded on vbnc held vbnc high after a supply ramp and stalled the vbn line.
+xpnc ncg pg vdd vdd sg13_lv_pmos w=2.5u l=0.3u ng=1 $ constant-gm part of the feed
+xpnv ncg pv vdd vdd sg13_lv_pmos w=3.5u l=0.3u ng=1 $ VGS over R part, the same mix as vbn
+xnca vbnc ncg vss vss sg13_lv_nmos w=2.5u l=0.5u ng=1 $ L of the sinks
+xncb ncg ncg vbnc vss sg13_lv_nmos w=96u l=0.5u ng=32 $ 38 times xnca puts vbnc about 25 mV above the sink VDSAT
 
 * Set the fold node level
+* The same self-cascode in PMOS puts vbpc one fold source VDSAT below vdd, and the
+* PMOS boosters hold the fold nodes there. A fixed IR drop here left the PMOS
+* cascode in triode at ff, 1.14 V and 85 C with 0.4 V of differential output.
 xnpc npc1 vbn vss vss sg13_lv_nmos w=4u l=0.3u ng=1 $ 11 uA from the summed line
-xnpck vbpc vbp npc1 vss sg13_lv_nmos w=5u l=0.3u ng=1 $ cascode holds the mirror VDS near the diode's
-xrpc vdd vbpc vss rppd w=0.5u l=39u $ 0.23 V below vdd at typical
+xnpck pcg vbp npc1 vss sg13_lv_nmos w=5u l=0.3u ng=1 $ cascode holds the mirror VDS near the diode's
+xpca vbpc pcg vdd vdd sg13_lv_pmos w=4u l=0.3u ng=1 $ L of the fold sources
+xpcb pcg pcg vbpc vdd sg13_lv_pmos w=340u l=2u ng=68 $ long, so the fold margin stays within 7 mV to 23 mV from -40 C to 85 C
 
 * Invert pd
 xpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -85,35 +94,5 @@ xzp1 pg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xzp2 vbp pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xzp4 pv pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xzp3 vbpc pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-
-* Delay pd for the wake pulse
-xdl1p da pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xdl1n da pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xrd da db vss rppd w=0.5u l=50u $ about 26 kohm
-xcd db vss cap_cmim w=18u l=18u $ about 0.5 pF, so the pulse lasts about 8 ns
-xdl2p dc db vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xdl2n dc db vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* Gate the pulse
-* dc is pd delayed, so boost is high from the fall of pd until dc falls.
-xbg1 boostb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xbg2 boostb dc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xbg3 boostb pdb bgm vss sg13_lv_nmos w=1u l=0.13u ng=1
-xbg4 bgm dc vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xbg5 boost boostb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xbg6 boost boostb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* Boost the NMOS line
-* Twice the current into twice the diode keeps vbn where it settles.
-xbn1 bn1 vbp vdd vdd sg13_lv_pmos w=30u l=0.3u ng=6 $ 60 uA
-xbn2 vbn boostb bn1 vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xbn3 vbn vbn bn3 vss sg13_lv_nmos w=24u l=0.3u ng=6
-xbn4 bn3 boost vss vss sg13_lv_nmos w=8u l=0.13u ng=2
-
-* Boost the PMOS line
-xbp1 bp1 vbn vss vss sg13_lv_nmos w=24u l=0.3u ng=6 $ 60 uA
-xbp2 vbp boost bp1 vss sg13_lv_nmos w=4u l=0.13u ng=1
-xbp3 vbp vbp bp3 vdd sg13_lv_pmos w=30u l=0.3u ng=6
-xbp4 bp3 boostb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
 .ends bias

@@ -11,8 +11,8 @@ xsp fp vbp vdd vdd sg13_lv_pmos w=70u l=0.3u ng=14 $ 150 uA at 2 uA/um, the dens
 xsn fn vbp vdd vdd sg13_lv_pmos w=70u l=0.3u ng=14
 
 * Cascode the outputs
-xcpp outp gpp fp vdd sg13_lv_pmos w=40u l=0.4u ng=8 $ 70 uA output branch, small for gain
-xcpn outn gpn fn vdd sg13_lv_pmos w=40u l=0.4u ng=8
+xcpp outp gpp fp vdd sg13_lv_pmos w=120u l=0.3u ng=24 $ weak inversion, VDSAT near 145 mV at 85 C for 0.8 V out at 1.14 V
+xcpn outn gpn fn vdd sg13_lv_pmos w=120u l=0.3u ng=24
 xcnp outp gnp sp vss sg13_lv_nmos w=100u l=0.5u ng=20 $ low VGS leaves VSD for the booster pair
 xcnn outn gnn sn vss sg13_lv_nmos w=100u l=0.5u ng=20
 
@@ -25,36 +25,36 @@ xkn sn cmc vss vss sg13_lv_nmos w=32u l=0.5u ng=8
 xbnt1 bnsp vbp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2 $ 20 uA
 xbn1p gnp sp bnsp vdd sg13_lv_pmos w=40u l=1u ng=8 $ weak inversion, and VSG above the cascode VGS
 xbn2p bndp vbnc bnsp vdd sg13_lv_pmos w=40u l=1u ng=8
-xbnmdp bndp bndp vss vss sg13_lv_nmos w=24u l=4u ng=4 $ long for booster gain, the NMOS ro limits it
-xbnmop gnp bndp vss vss sg13_lv_nmos w=24u l=4u ng=4
+xbnmdp bndp bndp vss vss sg13_lv_nmos w=24u l=4u ng=2 $ long for booster gain, the NMOS ro limits it
+xbnmop gnp bndp vss vss sg13_lv_nmos w=24u l=4u ng=2
 xbnt2 bnsn vbp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2
 xbn1n gnn sn bnsn vdd sg13_lv_pmos w=40u l=1u ng=8
 xbn2n bndn vbnc bnsn vdd sg13_lv_pmos w=40u l=1u ng=8
-xbnmdn bndn bndn vss vss sg13_lv_nmos w=24u l=4u ng=4
-xbnmon gnn bndn vss vss sg13_lv_nmos w=24u l=4u ng=4
+xbnmdn bndn bndn vss vss sg13_lv_nmos w=24u l=4u ng=2
+xbnmon gnn bndn vss vss sg13_lv_nmos w=24u l=4u ng=2
 
 * Shift the fold nodes and vbpc down
 * The PMOS pair of the booster needs its inputs near 0.5 V, so followers with a
 * large VGS sit in front of it, and vbpc takes the same shift. An NMOS pair cannot
 * be used here because the cascode gate sits below its sources.
-xfsp vdd fp fpl vss sg13_lv_nmos w=4u l=2u ng=1 $ VGS near 0.5 V at 23 uA, pole well above the booster UGB
-xfkp fpl vbn vss vss sg13_lv_nmos w=8u l=0.3u ng=2 $ tail density
-xfsn vdd fn fnl vss sg13_lv_nmos w=4u l=2u ng=1
-xfkn fnl vbn vss vss sg13_lv_nmos w=8u l=0.3u ng=2
-xfsr vdd vbpc vbpcl vss sg13_lv_nmos w=2u l=2u ng=1 $ half the follower at half the current, same VGS
-xfkr vbpcl vbn vss vss sg13_lv_nmos w=4u l=0.3u ng=1
+xfsp vdd fp fpl vss sg13_lv_nmos w=4u l=2u ng=4 $ VGS near 0.5 V at 23 uA, pole well above the booster UGB
+xfkp fpl vbn vss vss sg13_lv_nmos w=8u l=0.3u ng=4 $ tail density
+xfsn vdd fn fnl vss sg13_lv_nmos w=4u l=2u ng=4
+xfkn fnl vbn vss vss sg13_lv_nmos w=8u l=0.3u ng=4
+xfsr vdd vbpc vbpcl vss sg13_lv_nmos w=2u l=2u ng=2 $ half the follower at half the current, fingers as wide as xfsp's
+xfkr vbpcl vbn vss vss sg13_lv_nmos w=4u l=0.3u ng=2
 
 * Boost the PMOS cascodes
 xbpt1 bpsp vbp vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4 $ 34 uA, booster UGB above the loop crossover
 xbp1p gpp fpl bpsp vdd sg13_lv_pmos w=10u l=0.5u ng=2 $ small gate on the follower output
 xbp2p bpdp vbpcl bpsp vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xbpmdp bpdp bpdp vss vss sg13_lv_nmos w=24u l=4u ng=4
-xbpmop gpp bpdp vss vss sg13_lv_nmos w=24u l=4u ng=4
+xbpmdp bpdp bpdp vss vss sg13_lv_nmos w=24u l=4u ng=2
+xbpmop gpp bpdp vss vss sg13_lv_nmos w=24u l=4u ng=2
 xbpt2 bpsn vbp vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4
 xbp1n gpn fnl bpsn vdd sg13_lv_pmos w=10u l=0.5u ng=2
 xbp2n bpdn vbpcl bpsn vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xbpmdn bpdn bpdn vss vss sg13_lv_nmos w=24u l=4u ng=4
-xbpmon gpn bpdn vss vss sg13_lv_nmos w=24u l=4u ng=4
+xbpmdn bpdn bpdn vss vss sg13_lv_nmos w=24u l=4u ng=2
+xbpmon gpn bpdn vss vss sg13_lv_nmos w=24u l=4u ng=2
 
 * Sense the output common mode
 xcmp outp cmc cap_cmim w=8u l=8u $ about 100 fF
@@ -65,53 +65,53 @@ xcsp rtp rbp cap_cmim w=4u l=4u $ about 25 fF, a quarter of the sense capacitor
 xcsn rtn rbn cap_cmim w=4u l=4u
 
 * Charge the refresh capacitors on cf1
-xr1tpn rtp cf1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 $ minimum switches, little charge on 25 fF
-xr1tpp rtp cf1b vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xr1bpn rbp cf1 vcmfb vss sg13_lv_nmos w=1u l=0.13u ng=1
-xr1bpp rbp cf1b vcmfb vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xr1tnn rtn cf1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
-xr1tnp rtn cf1b vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xr1bnn rbn cf1 vcmfb vss sg13_lv_nmos w=1u l=0.13u ng=1
-xr1bnp rbn cf1b vcmfb vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xr1tpn rtp cf1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=2 $ minimum switches, little charge on 25 fF
+xr1tpp rtp cf1b vcm vdd sg13_lv_pmos w=1u l=0.13u ng=2
+xr1bpn rbp cf1 vcmfb vss sg13_lv_nmos w=1u l=0.13u ng=2
+xr1bpp rbp cf1b vcmfb vdd sg13_lv_pmos w=1u l=0.13u ng=2
+xr1tnn rtn cf1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=2
+xr1tnp rtn cf1b vcm vdd sg13_lv_pmos w=1u l=0.13u ng=2
+xr1bnn rbn cf1 vcmfb vss sg13_lv_nmos w=1u l=0.13u ng=2
+xr1bnp rbn cf1b vcmfb vdd sg13_lv_pmos w=1u l=0.13u ng=2
 
 * Share them with the sense capacitors on cf2
-xr2tpn rtp cf2 outp vss sg13_lv_nmos w=1u l=0.13u ng=1
-xr2tpp rtp cf2b outp vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xr2bpn rbp cf2 cmc vss sg13_lv_nmos w=1u l=0.13u ng=1
-xr2bpp rbp cf2b cmc vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xr2tnn rtn cf2 outn vss sg13_lv_nmos w=1u l=0.13u ng=1
-xr2tnp rtn cf2b outn vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xr2bnn rbn cf2 cmc vss sg13_lv_nmos w=1u l=0.13u ng=1
-xr2bnp rbn cf2b cmc vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xr2tpn rtp cf2 outp vss sg13_lv_nmos w=1u l=0.13u ng=2
+xr2tpp rtp cf2b outp vdd sg13_lv_pmos w=1u l=0.13u ng=2
+xr2bpn rbp cf2 cmc vss sg13_lv_nmos w=1u l=0.13u ng=2
+xr2bpp rbp cf2b cmc vdd sg13_lv_pmos w=1u l=0.13u ng=2
+xr2tnn rtn cf2 outn vss sg13_lv_nmos w=1u l=0.13u ng=2
+xr2tnp rtn cf2b outn vdd sg13_lv_pmos w=1u l=0.13u ng=2
+xr2bnn rbn cf2 cmc vss sg13_lv_nmos w=1u l=0.13u ng=2
+xr2bnp rbn cf2b cmc vdd sg13_lv_pmos w=1u l=0.13u ng=2
 
 * Preset the refresh capacitors
 * OTA2 shares its refresh capacitors on phase A before any phase S has charged them,
 * so init charges them as cf1 would.
-xi1tpn rtp init vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
-xi1tpp rtp initb vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xi1bpn rbp init vcmfb vss sg13_lv_nmos w=1u l=0.13u ng=1
-xi1bpp rbp initb vcmfb vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xi1tnn rtn init vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
-xi1tnp rtn initb vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xi1bnn rbn init vcmfb vss sg13_lv_nmos w=1u l=0.13u ng=1
-xi1bnp rbn initb vcmfb vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xi1tpn rtp init vcm vss sg13_lv_nmos w=1u l=0.13u ng=2
+xi1tpp rtp initb vcm vdd sg13_lv_pmos w=1u l=0.13u ng=2
+xi1bpn rbp init vcmfb vss sg13_lv_nmos w=1u l=0.13u ng=2
+xi1bpp rbp initb vcmfb vdd sg13_lv_pmos w=1u l=0.13u ng=2
+xi1tnn rtn init vcm vss sg13_lv_nmos w=1u l=0.13u ng=2
+xi1tnp rtn initb vcm vdd sg13_lv_pmos w=1u l=0.13u ng=2
+xi1bnn rbn init vcmfb vss sg13_lv_nmos w=1u l=0.13u ng=2
+xi1bnp rbn initb vcmfb vdd sg13_lv_pmos w=1u l=0.13u ng=2
 
 * Preset the sense capacitors
 * With cmc held on vcmfb the OTA in reset drives its own output common mode, and
 * the output switches must sink the difference. 2 um switches let the outputs sit
 * at 0.73 V at slow_cold.
-xipn outp init vcm vss sg13_lv_nmos w=10u l=0.13u ng=1 $ 3.5 kohm at slow_cold
-xipp outp initb vcm vdd sg13_lv_pmos w=10u l=0.13u ng=1
-xinn outn init vcm vss sg13_lv_nmos w=10u l=0.13u ng=1
-xinp outn initb vcm vdd sg13_lv_pmos w=10u l=0.13u ng=1
-xicn cmc init vcmfb vss sg13_lv_nmos w=2u l=0.13u ng=1
-xicp cmc initb vcmfb vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xipn outp init vcm vss sg13_lv_nmos w=10u l=0.13u ng=2 $ 3.5 kohm at slow_cold
+xipp outp initb vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xinn outn init vcm vss sg13_lv_nmos w=10u l=0.13u ng=2
+xinp outn initb vcm vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xicn cmc init vcmfb vss sg13_lv_nmos w=2u l=0.13u ng=2
+xicp cmc initb vcmfb vdd sg13_lv_pmos w=2u l=0.13u ng=2
 
 * Clamp the floating gates in power-down
 * The PMOS cascode gates are left free. A clamp to vdd there fed the booster pair
 * and drew 1.9 uA at fast_hot.
-xzcm cmc pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds only gate leakage
-xzgnp gnp pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xzgnn gnn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xzcm cmc pd vss vss sg13_lv_nmos w=1u l=0.13u ng=2 $ holds only gate leakage
+xzgnp gnp pd vss vss sg13_lv_nmos w=1u l=0.13u ng=2
+xzgnn gnn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=2
 
 .ends ota

@@ -162,16 +162,10 @@ let i1 = i(vam1)*1e3
 let i2 = i(vam2)*1e3
 echo "i_ota_ma = $&i1"
 echo "i_ota_ma = $&i2"
-let m_tail = 1e3*(@n.xota1.xmt.nsg13_lv_nmos[vds] - @n.xota1.xmt.nsg13_lv_nmos[vdss])
-let m_sink = 1e3*(@n.xota1.xkp.nsg13_lv_nmos[vds] - @n.xota1.xkp.nsg13_lv_nmos[vdss])
-let m_ncas = 1e3*(@n.xota1.xcnp.nsg13_lv_nmos[vds] - @n.xota1.xcnp.nsg13_lv_nmos[vdss])
-let m_pcas = 1e3*(@n.xota1.xcpp.nsg13_lv_pmos[vds] - @n.xota1.xcpp.nsg13_lv_pmos[vdss])
-let m_fold = 1e3*(@n.xota1.xsp.nsg13_lv_pmos[vds] - @n.xota1.xsp.nsg13_lv_pmos[vdss])
-echo "tail_margin_mv = $&m_tail"
-echo "sink_margin_mv = $&m_sink"
-echo "ncas_margin_mv = $&m_ncas"
-echo "pcas_margin_mv = $&m_pcas"
-echo "fold_margin_mv = $&m_fold"
+let fold1 = 1e3*(v(vdd) - v(xota1.fp))
+let sink1 = 1e3*v(xota1.sp)
+echo "fold_vsd_mv = $&fold1"
+echo "sink_vds_mv = $&sink1"
 let ocm1 = 1e3*(0.5*(v(o1p)+v(o1n)) - v(vcm))
 echo "ocm_error_mv = $&ocm1"
 
@@ -238,6 +232,45 @@ if ugb2 > 0
   set ugb_2 = "ugb_mhz = $&u2"
 end
 
+* Hold 0.4 V of differential output, then -0.4 V
+* The loop forces the gates equal at DC, so the outputs differ by the DC of the
+* test sources. A gain is kept only where the output reached its level within 10 mV.
+set a0s_1 = ( ) a0s_2 = ( )
+foreach out 0.4 -0.4
+  echo "ota: differential gain at $out V of output"
+  let vn = 0.5*$out
+  let vp = -vn
+  alter vt1p dc = $&vp
+  alter vt1n dc = $&vn
+  alter vt2p dc = $&vp
+  alter vt2n dc = $&vn
+  op
+  set reached_1 = 0 reached_2 = 0
+  if abs(v(o1p) - v(o1n) - $out) < 0.01
+    set reached_1 = 1
+  end
+  if abs(v(o2p) - v(o2n) - $out) < 0.01
+    set reached_2 = 1
+  end
+  ac dec 1 10 100
+  let s1db = db((v(o1p)-v(o1n))/(v(g1p)-v(g1n)))
+  let s2db = db((v(o2p)-v(o2n))/(v(g2p)-v(g2n)))
+  let s01 = 0
+  let s02 = 0
+  meas ac s01 find s1db at=10
+  meas ac s02 find s2db at=10
+  if s01 > 0 and $reached_1 > 0
+    set a0s_1 = ( $a0s_1 $&s01 )
+  end
+  if s02 > 0 and $reached_2 > 0
+    set a0s_2 = ( $a0s_2 $&s02 )
+  end
+end
+alter vt1p dc = 0
+alter vt1n dc = 0
+alter vt2p dc = 0
+alter vt2n dc = 0
+
 * Drive cmc, read the output common mode
 echo "ota: common-mode loops, forward half"
 alter vt1p acmag=0
@@ -259,6 +292,7 @@ alter vq2 acmag=1
 ac dec 20 1e3 10g
 let h1 = 0.5*(v(o1p)+v(o1n))/v(xota1.cmc)
 let h2 = 0.5*(v(o2p)+v(o2n))/v(xota2.cmc)
+set forward = $curplot
 
 * Drive the outputs, read cmc
 echo "ota: common-mode loops, return half"
@@ -273,8 +307,8 @@ alter cr2n = 1
 alter vr1 acmag=1
 alter vr2 acmag=1
 ac dec 20 1e3 10g
-let tc1 = -ac2.h1*v(xota1.cmc)/v(r1)
-let tc2 = -ac2.h2*v(xota2.cmc)/v(r2)
+let tc1 = -{$forward}.h1*v(xota1.cmc)/v(r1)
+let tc2 = -{$forward}.h2*v(xota2.cmc)/v(r2)
 let tc1db = db(tc1)
 let tc2db = db(tc2)
 let tc1ph = 180/pi*cph(tc1)
@@ -304,11 +338,17 @@ if fm2 > 0
   set pmc_2 = "pm_cm_deg = $&pmc2"
 end
 echo "$a0_1"
+foreach gain $a0s_1
+  echo "a0_db = $gain"
+end
 echo "$pm_1"
 echo "$pmc_1"
 echo "$fc_1"
 echo "$ugb_1"
 echo "$a0_2"
+foreach gain $a0s_2
+  echo "a0_db = $gain"
+end
 echo "$pm_2"
 echo "$pmc_2"
 echo "$fc_2"
