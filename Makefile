@@ -5,7 +5,7 @@ CORNER ?= typical
 RTL := rtl/leabit_ctrl.sv rtl/leabit_cosim.sv
 COSIM := build/rtl/leabit_cosim.vvp
 
-.PHONY: all rtl layout plots convert wake sleep gain gain_skew ota bias phasegen subadc ron unit test clean
+.PHONY: all rtl layout extract plots convert wake sleep gain gain_skew ota bias phasegen subadc ron unit test clean
 
 all: rtl
 
@@ -26,6 +26,13 @@ layout: $(LAYOUT)
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)
 	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
+
+# Extracted OTA with its fingers merged for the macro benches
+extract: build/extracted/ota.merged.spice
+
+build/extracted/ota.merged.spice: build/layout/ota.gds scripts/merge_fingers.tcl
+	signoff extract signoff/ota.toml ota
+	tclsh scripts/merge_fingers.tcl build/extracted/ota.spice $@
 
 # Layout plots for the documents
 plots: $(LAYOUT)

@@ -19,11 +19,8 @@ xsw vdd vss vinp vinn o1p o1n x1p x1n o2p o2n x2p x2n vrefp vrefn vcm
 xcap x1p c1pb x1p c2pb c3pt c3pb c4pt c4pb x1n c1nb x1n c2nb c3nt c3nb c4nt c4nb vss caparray
 
 * Load the long nets
-* The summing nodes span the array, and o1 also runs to the sub-ADC mux.
-xw_x1p x1p vss cparasitic c=20f
-xw_x1n x1n vss cparasitic c=20f
-xw_x2p x2p vss cparasitic c=15f
-xw_x2n x2n vss cparasitic c=15f
+* The summing nodes are wired inside the drawn array, whose extraction carries
+* them. o1 also runs to the sub-ADC mux.
 xw_o1p o1p vss cparasitic c=30f
 xw_o1n o1n vss cparasitic c=30f
 xw_o2p o2p vss cparasitic c=25f

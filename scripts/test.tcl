@@ -35,7 +35,7 @@ if {[run make rtl] != 0} {
 
 # Draw the core
 step "layout"
-if {[run make layout] != 0} {
+if {[run make layout extract] != 0} {
     puts "layout failed"
     incr failed
 }

@@ -3,7 +3,10 @@
 .include cells/residue.sp
 
 .param tclk=33.333n
-.param tstart=5n
+* Start the clock 300 ns after power-up
+* At slow_cold the OTAs settle for longer than four clocks after the supply
+* ramp, and a first A at 138 ns read Va 1.8 mV low.
+.param tstart=305n
 .param treq=0.3n
 .param tswap={tstart + 6*tclk + 2n}
 .param tstop={tstart + 13*tclk + 5n}
