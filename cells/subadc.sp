@@ -24,25 +24,34 @@ xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ one pull-down is enough
 
 * Transmission gate
 .subckt sa_tg a y on onb vdd vss
-xn a on y vss sg13_lv_nmos w=2u l=0.13u ng=1 $ 16 kohm at slow_cold, 0.6 ns into four gates
-xp a onb y vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ pairs the NMOS near mid-rail
+xn a on y vss sg13_lv_nmos w=4u l=0.13u ng=1 $ 8 kohm at slow_cold, 0.6 ns into two 4/1 um gates
+xp a onb y vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ pairs the NMOS near mid-rail
 .ends sa_tg
 
 * Preamplifier, four inputs
-* yp - yn follows (ip - in) - (rp - rn) with a gain near 3. Both pairs share
-* the tail, so the threshold is exact when the input and the ladder share
-* their common mode. The stage keeps the latch kick off the input and the
-* ladder taps.
-.subckt sa_pre ip in rp rn yp yn pdb vdd vss
-xload_n vdd yn vss rppd w=0.5u l=76u $ 40 kohm, 0.4 V drop at 10 uA
-xload_p vdd yp vss rppd w=0.5u l=76u $ 40 kohm, 0.4 V drop at 10 uA
-xsig_p yn ip cs vss sg13_lv_nmos w=4u l=0.5u ng=1 $ 2.8 mV sigma, gm/Id near 20
-xsig_n yp in cs vss sg13_lv_nmos w=4u l=0.5u ng=1 $ 2.8 mV sigma, gm/Id near 20
-xref_n yn rn cs vss sg13_lv_nmos w=4u l=0.5u ng=1 $ matches the signal pair
-xref_p yp rp cs vss sg13_lv_nmos w=4u l=0.5u ng=1 $ matches the signal pair
-xtail cs ts vss rppd w=0.5u l=24u $ 12.5 kohm, 20 uA from 0.25 V
-xoff ts pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ 0.3 kohm in series with the tail
+* yp - yn follows (ip - in) - (rp - rn) with a gain near 2 at the threshold.
+* Each pair has its own current-source tail, so the input pair and the
+* ladder pair keep equal currents when their common modes differ. The stage
+* keeps the latch kick off the input and the ladder taps.
+.subckt sa_pre ip in rp rn yp yn vb pdb vdd vss
+xload_n vdd yn vss rppd w=0.5u l=95u $ 50 kohm, 0.5 V drop at 10 uA
+xload_p vdd yp vss rppd w=0.5u l=95u $ 50 kohm, 0.5 V drop at 10 uA
+xsig_p yn ip cs vss sg13_lv_nmos w=4u l=1u ng=1 $ near linear at 100 mV, large for offset
+xsig_n yp in cs vss sg13_lv_nmos w=4u l=1u ng=1 $ near linear at 100 mV, large for offset
+xref_n yn rn cr vss sg13_lv_nmos w=4u l=1u ng=1 $ matches the signal pair
+xref_p yp rp cr vss sg13_lv_nmos w=4u l=1u ng=1 $ matches the signal pair
+xtail_s cs vb ts vss sg13_lv_nmos w=8u l=2u ng=2 $ 10 uA, saturated down to 0.54 V of input common mode at slow_cold
+xtail_r cr vb ts vss sg13_lv_nmos w=8u l=2u ng=2 $ matches the signal tail
+xoff ts pdb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ 5 mV drop, leaks far less than the long tails at fast_hot
 .ends sa_pre
+
+* Tail bias, off in power-down
+.subckt sa_bias vb pd vdd vss
+xon top pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ switch only, 1 % of the resistor
+xres top vb vss rppd w=0.5u l=300u $ 160 kohm, 5 uA at typical
+xdiode vb vb vss vss sg13_lv_nmos w=4u l=2u ng=1 $ half of each tail
+xclamp vb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds every tail off in power-down
+.ends sa_bias
 
 * StrongARM latch with SR hold
 * The output goes high when ip is above in. Inverters sit between the latch
@@ -81,25 +90,28 @@ xmux_vn vinn sn ptrk ptrkb vdd vss sa_tg
 xmux_op o1p sp ph phb vdd vss sa_tg
 xmux_on o1n sn ph phb vdd vss sa_tg
 
+* Tail bias
+xbias vb pd vdd vss sa_bias
+
 * Threshold ladder, 3 2 3 units between the references
-xlad_top vrefp pd l0 vdd sg13_lv_pmos w=40u l=0.13u ng=10 $ 0.14 kohm, below 1 % of the ladder
-xlad_1 l0 l1 vss rppd w=1u l=9.5u $ 2.5 kohm unit, 20 uA in all
-xlad_2 l1 l2 vss rppd w=1u l=9.5u $ 2.5 kohm unit
-xlad_3 l2 th vss rppd w=1u l=9.5u $ 2.5 kohm unit
-xlad_4 th l4 vss rppd w=1u l=9.5u $ 2.5 kohm unit
-xlad_5 l4 tl vss rppd w=1u l=9.5u $ 2.5 kohm unit
-xlad_6 tl l6 vss rppd w=1u l=9.5u $ 2.5 kohm unit
-xlad_7 l6 l7 vss rppd w=1u l=9.5u $ 2.5 kohm unit
-xlad_8 l7 l8 vss rppd w=1u l=9.5u $ 2.5 kohm unit
-xlad_bot l8 pdb vrefn vss sg13_lv_nmos w=16u l=0.13u ng=4 $ 0.14 kohm, matches the top switch
+xlad_top vrefp pd l0 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ 0.7 kohm, below 0.5 % of the ladder
+xlad_1 l0 l1 vss rppd w=1u l=95u $ 25 kohm unit, 2 uA in all
+xlad_2 l1 l2 vss rppd w=1u l=95u $ 25 kohm unit
+xlad_3 l2 th vss rppd w=1u l=95u $ 25 kohm unit
+xlad_4 th l4 vss rppd w=1u l=95u $ 25 kohm unit
+xlad_5 l4 tl vss rppd w=1u l=95u $ 25 kohm unit
+xlad_6 tl l6 vss rppd w=1u l=95u $ 25 kohm unit
+xlad_7 l6 l7 vss rppd w=1u l=95u $ 25 kohm unit
+xlad_8 l7 l8 vss rppd w=1u l=95u $ 25 kohm unit
+xlad_bot l8 pdb vrefn vss sg13_lv_nmos w=3.2u l=0.13u ng=1 $ 0.7 kohm, matches the top switch
 
 * Tap capacitors
-xdec_th th vss cap_cmim w=8u l=8u $ 0.1 pF, 0.5 ns with the ladder
-xdec_tl tl vss cap_cmim w=8u l=8u $ 0.1 pF, 0.5 ns with the ladder
+xdec_th th vss cap_cmim w=16u l=16u $ 0.4 pF, 19 ns with the ladder
+xdec_tl tl vss cap_cmim w=16u l=16u $ 0.4 pF, 19 ns with the ladder
 
 * Comparators, dh above +Vr/4 and dl above -Vr/4
-xpre_h sp sn th tl yhp yhn pdb vdd vss sa_pre
-xpre_l sp sn tl th ylp yln pdb vdd vss sa_pre
+xpre_h sp sn th tl yhp yhn vb pdb vdd vss sa_pre
+xpre_l sp sn tl th ylp yln vb pdb vdd vss sa_pre
 xlatch_h yhp yhn clk dh vdd vss sa_latch
 xlatch_l ylp yln clk dl vdd vss sa_latch
 

@@ -13,14 +13,19 @@ vcm_src cm_src 0 0.6
 rcm cm_src vcm 50
 
 * Input through 100 ohm per side, 200 ps edges
-* Slots of 20 ns from 5 ns, two strobes each: -105 -95 -105 +95 +105 +95 mV,
-* then ramps of 1 mV a strobe from +80 mV and from -120 mV.
+* Slots of 20 ns from 5 ns, two strobes each: -105 -95 -105 +95 +105 +95 mV.
+* Then six ramps of 2 mV a strobe from 250 ns, 270 ns each, for the upper and
+* lower threshold at 0.57 V, 0.6 V and 0.63 V of common mode.
 vinp_src inp_src 0 pwl(0 0.5475 25n 0.5475 25.2n 0.5525 45n 0.5525 45.2n 0.5475
 + 65n 0.5475 65.2n 0.6475 85n 0.6475 85.2n 0.6525 105n 0.6525 105.2n 0.6475
-+ 245n 0.6475 245.2n 0.63975 655n 0.66025 655.2n 0.53976 1065n 0.56025)
++ 245n 0.6475 245.2n 0.6065 515n 0.6335 515.2n 0.5065 785n 0.5335
++ 785.2n 0.6365 1055n 0.6635 1055.2n 0.5365 1325n 0.5635
++ 1325.2n 0.6665 1595n 0.6935 1595.2n 0.5665 1865n 0.5935)
 vinn_src inn_src 0 pwl(0 0.6525 25n 0.6525 25.2n 0.6475 45n 0.6475 45.2n 0.6525
 + 65n 0.6525 65.2n 0.5525 85n 0.5525 85.2n 0.5475 105n 0.5475 105.2n 0.5525
-+ 245n 0.5525 245.2n 0.56025 655n 0.53975 655.2n 0.66024 1065n 0.63975)
++ 245n 0.5525 245.2n 0.5335 515n 0.5065 515.2n 0.6335 785n 0.6065
++ 785.2n 0.5635 1055n 0.5365 1055.2n 0.6635 1325n 0.6365
++ 1325.2n 0.5935 1595n 0.5665 1595.2n 0.6935 1865n 0.6665)
 rinp inp_src vinp 100
 rinn inn_src vinn 100
 
@@ -36,13 +41,13 @@ ro1n o1n_src o1n 300
 
 * Phases and strobe on dvdd
 * Track until 122 ns, phase H from 124 ns to 242 ns, track again from 244 ns
-* to 1090 ns, then pd. The strobe rises every 10 ns from 10 ns to 1060 ns.
-vptrk ptrk_src 0 pwl(0 {dvdd} 122n {dvdd} 122.2n 0 244n 0 244.2n {dvdd} 1090n {dvdd} 1090.2n 0)
-vptrkb ptrkb_src 0 pwl(0 0 122n 0 122.2n {dvdd} 244n {dvdd} 244.2n 0 1090n 0 1090.2n {dvdd})
+* to 1890 ns, then pd. The strobe rises every 10 ns from 10 ns to 1860 ns.
+vptrk ptrk_src 0 pwl(0 {dvdd} 122n {dvdd} 122.2n 0 244n 0 244.2n {dvdd} 1890n {dvdd} 1890.2n 0)
+vptrkb ptrkb_src 0 pwl(0 0 122n 0 122.2n {dvdd} 244n {dvdd} 244.2n 0 1890n 0 1890.2n {dvdd})
 vph ph_src 0 pwl(0 0 124n 0 124.2n {dvdd} 242n {dvdd} 242.2n 0)
 vphb phb_src 0 pwl(0 {dvdd} 124n {dvdd} 124.2n 0 242n 0 242.2n {dvdd})
-vstrobe strobe_src 0 pulse(0 {dvdd} 10n 200p 200p 4.8n 10n 106)
-vpd pd_src 0 pwl(0 0 1092n 0 1092.2n {dvdd})
+vstrobe strobe_src 0 pulse(0 {dvdd} 10n 200p 200p 4.8n 10n 186)
+vpd pd_src 0 pwl(0 0 1892n 0 1892.2n {dvdd})
 xbuf_ptrk ptrk ptrk_src dvdd 0 sg13g2_buf_4
 xbuf_ptrkb ptrkb ptrkb_src dvdd 0 sg13g2_buf_4
 xbuf_ph ph ph_src dvdd 0 sg13g2_buf_4
@@ -63,7 +68,7 @@ xw_strobe strobe 0 cparasitic c=10f
 .control
 set num_threads=1
 save vdd#branch vrefp_src#branch vdd vinp vinn strobe dh dl
-tran 100p 1170n
+tran 100p 1970n
 rusage totcputime
 let half = 0.5*v(vdd)[0]
 
@@ -120,73 +125,76 @@ while k lt 9
 end
 
 * Measure the thresholds from the first flip of each ramp
+* A ramp flips its latch at strobe i, so the threshold lies between the inputs
+* at strobes i - 1 and i. The lower ramps start with a falling dl, so only a
+* rising edge counts.
 echo "subadc: measuring thresholds"
-let flip_hi = -1
-let flip_lo = -1
-meas tran flip_hi when v(dh)=$&half rise=1 td=246n > /dev/null
-meas tran flip_lo when v(dl)=$&half rise=1 td=661n > /dev/null
-let found = found * (flip_hi gt 250n) * (flip_lo gt 660n)
-let thr = vector(2)
-if found gt 0
-  let at_hi = 250n + floor((flip_hi - 250n)/10n)*10n + 0.1n
-  let at_hi_before = at_hi - 10n
-  let at_lo = 660n + floor((flip_lo - 660n)/10n)*10n + 0.1n
-  let at_lo_before = at_lo - 10n
-  let found = found * (at_hi_before gt 250n) * (at_lo_before gt 660n)
-  let ats = vector(4)
-  let ats[0] = at_hi
-  let ats[1] = at_hi_before
-  let ats[2] = at_lo
-  let ats[3] = at_lo_before
-  let vd = vector(4)
-  let j = 0
-  while j lt 4
-    let at = ats[j]
-    let vp = -1
-    let vn = -1
-    meas tran vp find v(vinp) at=$&at > /dev/null
-    meas tran vn find v(vinn) at=$&at > /dev/null
-    let found = found * (vp gt 0) * (vn gt 0)
-    let vd[j] = vp - vn
-    let j = j + 1
+let thr = vector(6)
+let j = 0
+while j lt 6
+  let ramp = 250n + j*270n
+  let td = ramp + 1n
+  let flip = -1
+  if j % 2 eq 0
+    meas tran flip when v(dh)=$&half rise=1 td=$&td > /dev/null
+  else
+    meas tran flip when v(dl)=$&half rise=1 td=$&td > /dev/null
   end
-  let v1 = vd[0]
-  let v2 = vd[1]
-  let v3 = vd[2]
-  let v4 = vd[3]
-  let thr[0] = (v1 + v2)/2
-  let thr[1] = (v3 + v4)/2
+  let step = floor((flip - ramp)/10n)
+  let found = found * (flip gt td) * (step ge 1) * (step le 26)
+  let at = ramp + step*10n + 0.1n
+  let at_before = at - 10n
+  let vp = -1
+  let vn = -1
+  let vpb = -1
+  let vnb = -1
+  meas tran vp find v(vinp) at=$&at > /dev/null
+  meas tran vn find v(vinn) at=$&at > /dev/null
+  meas tran vpb find v(vinp) at=$&at_before > /dev/null
+  meas tran vnb find v(vinn) at=$&at_before > /dev/null
+  let found = found * (vp gt 0) * (vn gt 0) * (vpb gt 0) * (vnb gt 0)
+  let thr[j] = (vp - vn + vpb - vnb)/2
+  let j = j + 1
 end
 
-* Measure supply and ladder currents, strobed, quiet and asleep
+* Measure supply and reference currents, strobed, quiet and asleep
 let i_run = 1
 let i_quiet = 1
 let i_sleep = 1
 let i_ladder = 1
 let i_ref_sleep = 1
 meas tran i_run avg vdd#branch from=250n to=650n > /dev/null
-meas tran i_quiet avg vdd#branch from=1070n to=1090n > /dev/null
-meas tran i_sleep avg vdd#branch from=1110n to=1160n > /dev/null
+meas tran i_quiet avg vdd#branch from=1870n to=1890n > /dev/null
+meas tran i_sleep avg vdd#branch from=1910n to=1960n > /dev/null
 meas tran i_ladder avg vrefp_src#branch from=250n to=650n > /dev/null
-meas tran i_ref_sleep avg vrefp_src#branch from=1110n to=1160n > /dev/null
+meas tran i_ref_sleep avg vrefp_src#branch from=1910n to=1960n > /dev/null
 let found = found * (i_run lt 1) * (i_quiet lt 1) * (i_sleep lt 1) * (i_ladder lt 1) * (i_ref_sleep lt 1)
 
 * Report, with the strobe energy scaled to 10 strobes in each 32-clock frame
 if found gt 0
   let t_decide_ns = vecmax(decide) * 1e9
-  let thr_hi_mv = thr[0] * 1e3
-  let thr_lo_mv = thr[1] * 1e3
+  let thr_hi_mv = thr[2] * 1e3
+  let thr_lo_mv = thr[3] * 1e3
   let i_pd_ua = -i_sleep * 1e6
   let i_ref_pd_ua = -i_ref_sleep * 1e6
-  let i_ladder_ua = -i_ladder * 1e6
+  let i_ref_ua = -i_ladder * 1e6
   let e_strobe = (i_quiet - i_run) * v(vdd)[0] * 10n
-  let p_uw = (-i_quiet * v(vdd)[0] + e_strobe * 9.375e6 + 0.4 * i_ladder_ua * 1e-6) * 1e6
+  let p_uw = (-i_quiet * v(vdd)[0] + e_strobe * 9.375e6 + 0.4 * i_ref_ua * 1e-6) * 1e6
   echo "t_decide_ns = $&t_decide_ns"
   echo "thr_hi_mv = $&thr_hi_mv"
   echo "thr_lo_mv = $&thr_lo_mv"
+  let j = 0
+  while j lt 6
+    let cm = 0.57 + 0.03*floor(j/2)
+    let target = 0.1 - 0.2*(j % 2)
+    let th_error_mv = abs(thr[j] - target) * 1e3
+    echo "subadc: common mode $&cm V, threshold $&target V"
+    echo "th_error_mv = $&th_error_mv"
+    let j = j + 1
+  end
   echo "i_pd_ua = $&i_pd_ua"
   echo "i_ref_pd_ua = $&i_ref_pd_ua"
-  echo "i_ladder_ua = $&i_ladder_ua"
+  echo "i_ref_ua = $&i_ref_ua"
   echo "p_uw = $&p_uw"
 else
   echo "subadc: a decision, a flip or a current was not found, no figures"
