@@ -50,8 +50,8 @@ are benches of ``signoff/leabit.toml`` unless stated otherwise.
      - A 60 uA bias slews about 1.85 pF of OTA mirror gates too slowly and
        settles in about 270 ns at slow_cold, over the 250 ns limit.
      - serious
-     - A 0.2 mA bias with a wake boost on the OTA bias lines, measured with
-       both OTAs as its load.
+     - A 0.2 mA bias, measured with both OTAs as its load. The wake boost
+       planned here never conducted and was removed (R14).
      - ``bias`` at slow_cold
    * - R6
      - Running the burst twice at each corner, and again for a fault that
@@ -82,16 +82,93 @@ are benches of ``signoff/leabit.toml`` unless stated otherwise.
      - The mux changes on ``ptrk`` and ``ph``, which fall after the early
        phases, and the strobe is a pulse of about 5 ns.
      - ``convert`` at +100.4 mV, ``phasegen`` (``strobe_ns``)
+   * - R10
+     - At ff, 1.14 V and 85 C the fold node sat at vdd - 0.27 V, so at
+       0.4 V of differential output the PMOS cascode left saturation and the
+       OTA's gain fell from 73.7 dB to 48.5 dB; at ss, 1.14 V, -40 C with bcs
+       passives the fold source kept only 34 mV above VDSAT. The ``ota``
+       bench measured the gain only at zero output.
+     - serious
+     - The cascode gate levels come from self-cascode replicas in the bias,
+       so they follow the fold source and the sink instead of a fixed drop
+       below vdd, and the PMOS cascodes are wider
+       (``doc/notes/ota-output-swing.md``). ``ota`` prints ``a0_db`` at
+       0 V and +-0.4 V of output for each OTA: 71.2 dB worst at ff, 1.14 V,
+       85 C, 76.0 dB at the ss crossing with bcs passives.
+     - ``ota`` at every corner (``ota_gain``), ``ota_gain_low_supply`` and
+       ``gain_low_supply`` at fast_hot with vdd and dvdd at 1.14 V, and the
+       crossings in ``doc/crossings.md``
+   * - R11
+     - Samples 7 and 20 of the 20-sample gain run found no operating point.
+     - serious
+     - The gain bench powers up from zero (uic, 20 ns supply ramp) as the
+       macro benches do, and its reference pins carry 1 pF
+       (``doc/notes/gain-reference-pin.md``). All 20 samples ran, with
+       ``err_pct`` from 0.005 % to 0.080 % on the extracted core.
+     - ``gain_mismatch`` (20 samples at typical)
+   * - R12
+     - Both preamplifier pairs shared one tail, so a threshold moved by
+       about 1.8 mV per mV of common mode away from 0.6 V.
+     - moderate
+     - Each pair has its own NMOS current-source tail
+       (``doc/notes/subadc-common-mode.md``). ``subadc`` prints the
+       threshold error at 0.57 V, 0.6 V and 0.63 V of common mode: 3 mV at
+       most at the three corners, 5 mV at slow_cold with the outer ramps at
+       0.54 V and 0.66 V (``doc/crossings.md``).
+     - ``subadc`` at every corner, project row ``subadc_threshold`` (25 mV)
+   * - R13
+     - Nothing showed on transistors that the averaging removes a capacitor
+       ratio error.
+     - moderate
+     - ``tb/gain_skew.sp`` adds a kit capacitor of 2 % across C2 on both
+       sides. On the extracted core at typical phase A alone is 1.03 % off
+       while the averaged gain error is 0.005 %.
+     - ``gain_skew`` at typical, rows ``gain_skew`` and
+       ``gain_skew_phase_a``
+   * - R14
+     - The wake boost took its gates from the lines it slewed and never
+       conducted.
+     - moderate
+     - Removed (``doc/notes/bias-wake-boost.md``). The bias settles within
+       90 ns at every corner, 62 ns to 81 ns at the crossings. The wake
+       stretch row (1.2 us) is still missed at 1.366 us, since W is still 10.
+     - ``bias`` at every corner, ``wake`` against the stretch row
+   * - R15
+     - The whole CI took 59 min and 340 CPU-minutes, over what a 2-core
+       machine finishes in 120 min, before the extracted core was added.
+     - serious
+     - ``set xtrtol=7`` keeps trtol at 7 beside the XSPICE controller, the
+       gain bench runs 0.74 us from zero with a 1 ns step, and the macro
+       benches simulate the OTA's extraction with the fingers of each device
+       merged. ``doc/cpu-time.md`` gives each option's evidence on the same
+       runs and the CPU time of every bench and of the whole CI.
+     - CPU time of every bench in ``doc/cpu-time.md``, and of the whole CI
+   * - R16
+     - The sub-ADC ladder drew about 20 uA from vrefp, and the 50 ohm
+       sources of the benches moved the reference by 0.5 % of full scale:
+       the wake code at +360 mV was 974 where an ideal conversion gives 972.
+     - moderate
+     - The ladder units are ten times larger, so the sub-ADC draws about
+       2 uA (``doc/notes/subadc-reference-load.md``). ``convert`` prints
+       ``i_refp_ua`` and ``i_refn_ua`` (2.5 uA each at typical with the
+       DAC's charge), the README states the current and the 50 ohm source it
+       assumes, and the wake code at +360 mV is 972.
+     - ``wake`` at every corner (code 972), ``convert`` (reference current)
    * - P1
      - The burst, wake and gain benches run on schematic cells. A 2 fF
        coupling from an OTA output to its summing node in the drawn OTA adds
        to both feedback capacitors, escapes averaging and costs 0.4 % of
        gain that no schematic run shows.
      - serious
-     - Not built yet. Once the OTA and the capacitor array are drawn, their
-       ``layout`` keys make every bench of the models configuration simulate
-       the extracted netlists at every corner and sample.
-     - listed in ``signoff/pending`` as ``extracted-core``
+     - The OTA and the capacitor array are drawn. Their ``layout`` keys make
+       every bench of the models configuration simulate the extracted
+       netlists at every corner and sample, and the array keeps every output
+       plate away from the summing nodes behind vss shields (0.15 fF at most
+       from a bottom plate to another capacitor's top, none to the other
+       OTA's summing nodes). Magic extracts no coupling from an output of
+       the drawn OTA to either of its inputs.
+     - every bench of ``signoff/leabit.toml`` on the extracted core,
+       ``signoff run signoff/caparray.toml``
    * - P2
      - A receiver raises pd and stops the clock before two edges. A
        synchroniser that only shifts on the clock never raises ``pd_a``, and

@@ -12,8 +12,10 @@ from power-down and delivers its first code within 1.5 us, and it draws under
 2 uA between packets.
 
 The circuits are hand-written SPICE on 1.2 V sg13_lv transistors, cap_cmim
-capacitors and rppd resistors. Nothing is drawn yet, so every figure below
-comes from schematics with junction areas and estimated wire loads.
+capacitors and rppd resistors. The OTA (used twice) and the common-centroid
+capacitor array are drawn in Magic (`layout/ota.tcl`, `layout/caparray.tcl`),
+and every macro bench simulates their extracted netlists; the other blocks are
+schematics with junction areas and estimated wire loads.
 
 ## Block diagram
 
@@ -30,51 +32,80 @@ comes from schematics with junction areas and estimated wire loads.
 
 ## Results
 
-The figures below come from the `signoff run` of `make test` on a clean clone
-(`build/signoff/leabit/spec/values.csv`), at the three corners of the
-specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C) and
-fast_hot (ff, 1.26 V, 85 C). Every figure is from the schematic. Where a row
-gives two figures, the first is OTA1 (or the pd release) and the second OTA2 (or
-the supply ramp). Units are those of the limit.
+The figures below come from the `signoff run` of `.ci/run` on a clean clone of
+commit 4e11b28 (`build/signoff/leabit/spec/values.csv`), at the three corners
+of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C)
+and fast_hot (ff, 1.26 V, 85 C). Source: "extracted" means that the run
+simulated the extracted OTA and capacitor array with the other blocks as
+schematics (signoff labels such a run "schematic", since some blocks are);
+"schematic" means that the bench holds no drawn block. Where a row gives two
+figures, the first is OTA1 (or the pd release) and the second OTA2 (or the
+supply ramp). Units are those of the limit.
 
-| Row | Figure | Limit | typical | slow_cold | fast_hot |
+| Row | Figure | Limit | Source | typical | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| `convert` | Burst conversion, worst error | at most 3 LSB | extracted | 0.50 | stopped, see below | 0.50 |
+| `active` | Active power | at most 3.5 mW | extracted | 1.38 | | |
+| `wake_time` | Wake-up to the first code | at most 1.5 us | extracted | 1.366 | 1.366 | 1.366 |
+| `wake_error` | First code after wake-up, error | at most 3 LSB | extracted | 0.30 | 0.30 | 0.30 |
+| `sleep` | Sleep current, clock running | at most 2 uA | extracted | 0.043 | 0.015 | 1.113 |
+| `sleep_clock_stopped` | Sleep current, clock stopped with pd | at most 2 uA | extracted | 0.056 | 0.030 | 1.197 |
+| `gain` | Averaged interstage gain error | at most 0.25 % | extracted | 0.003 | 0.126 | 0.048 |
+| `gain_mismatch` | The same, 20 mismatch samples at typical | at most 0.25 % | extracted | 0.005 to 0.080 | | |
+| `gain_low_supply` | The same, ff at 1.14 V and 85 C | at most 0.25 % | extracted | | | 0.009 |
+| `gain_skew` | The same with C2 made 2 % large | at most 0.25 % | extracted | 0.005 | | |
+| `gain_skew_phase_a` | Phase A alone with C2 made 2 % large | at least 0.8 % | extracted | 1.03 | | |
+| `ota_gain` | OTA DC gain at 0 V and +-0.4 V of output, worst | at least 66 dB | extracted | 77.3 | 77.8 | 75.9 |
+| `ota_gain_low_supply` | The same, ff at 1.14 V and 85 C | at least 66 dB | extracted | | | 71.2 |
+| `ota_phase_margin` | OTA phase margin, OTA1 / OTA2 | at least 60 deg | extracted | 77.3 / 74.9 | 85.0 / 78.2 | 75.1 / 73.6 |
+| `cmfb_phase_margin` | CMFB phase margin, worst | at least 45 deg | extracted | 85.0 | 92.8 | 85.1 |
+| `bias_startup` | Bias settling, worst of pd release and supply ramp | at most 250 ns | schematic | 66.9 | 90.0 | 59.8 |
+| `phase_gap` | Smallest phase gap | at least 1.5 ns | schematic | 1.99 | 2.61 | 1.60 |
+| `phase_gap_max` | Largest phase gap | at most 3 ns | schematic | 2.16 | 2.82 | 1.72 |
+| `comparator_decision` | Comparator decision at 5 mV | at most 3 ns | schematic | 0.61 | 0.94 | 0.46 |
+| `subadc_threshold` | Threshold error at 0.57, 0.6 and 0.63 V of common mode | at most 25 mV | schematic | 3.0 | 3.0 | 1.0 |
+| `feedback_switch` | Feedback switch Ron times 1 pF | at most 2 ns | schematic | 0.21 | 1.17 | 0.10 |
+
+The burst codes were 1, 511, 640 and 1022 at typical and fast_hot, for ideal
+codes of 0.78, 511.50, 640.01 and 1022.22, and the wake-up code at +360 mV was
+972 (ideal 972.30) at every corner. The burst at slow_cold stopped with
+"timestep too small" at 1.14 us, before its first code; that row stands in
+`signoff/pending` with the attempts made. The wake stretch row (1.2 us) is
+missed at 1.366 us. At the crossings of the corners (`doc/crossings.md`) the
+averaged gain error at ff transistors with wcs passives, 1.14 V and 85 C is
+0.752 %, over its limit, and is listed in `signoff/pending` too. The rows of the
+real-number model, the logic bench and the flow have no bench yet.
+
+### References
+
+Each bench drives vrefp, vrefn and vcm from 0.8 V, 0.4 V and 0.6 V through
+50 ohm, and the macro assumes a reference source of that impedance or lower.
+While converting, the macro draws a mean of 2.5 uA from vrefp and returns
+2.5 uA into vrefn at typical (`i_refp_ua` and `i_refn_ua` of `convert`): about
+2 uA of DC current in the sub-ADC's threshold ladder, the rest the DAC's
+charge. Through 50 ohm that moves each reference by about 0.13 mV, so the span
+vrefp - vrefn shrinks by about 0.25 mV, 0.06 % of full scale. In power-down the ladder is off. The gain bench adds 1 pF on each
+reference pin for the pin's wiring and ESD (`doc/notes/gain-reference-pin.md`).
+
+### Layout
+
+| Cell | Area | Size | DRC | LVS | Plot |
 |---|---|---|---|---|---|
-| `convert` | Burst conversion, worst error | at most 3 LSB | 0.99 | 0.78 | 0.99 |
-| `active` | Active power (mW) | at most 3.5 mW | 1.41, see below | | |
-| `wake_time` | Wake-up to the first code | at most 1.5 us | 1.366 | 1.366 | 1.366 |
-| `wake_error` | First code after wake-up, error | at most 3 LSB | 1.70 | 1.70 | 1.70 |
-| `sleep` | Sleep current, clock running | at most 2 uA | 0.042 | 0.009 | 1.149 |
-| `sleep_clock_stopped` | Sleep current, clock stopped with pd | at most 2 uA | 0.051 | 0.017 | 1.291 |
-| `gain` | Averaged interstage gain error | at most 0.25 % | 0.097 | 0.084 | 0.069 |
-| `ota_gain` | OTA DC gain, OTA1 / OTA2 | at least 66 dB | 77.4 / 77.4 | 78.3 / 78.3 | 76.4 / 76.2 |
-| `ota_phase_margin` | OTA phase margin, OTA1 / OTA2 | at least 60 deg | 77.9 / 74.0 | 86.4 / 77.7 | 74.3 / 71.4 |
-| `cmfb_phase_margin` | CMFB phase margin, OTA1 / OTA2 | at least 45 deg | 83.1 / 87.7 | 93.2 / 92.4 | 82.7 / 88.6 |
-| `bias_startup` | Bias settling, pd release / supply ramp | at most 250 ns | 59 / 67 | 77 / 85 | 46 / 63 |
-| `phase_gap` | Smallest phase gap | at least 1.5 ns | 1.99 | 2.61 | 1.60 |
-| `phase_gap_max` | Largest phase gap | at most 3 ns | 2.16 | 2.82 | 1.72 |
-| `comparator_decision` | Comparator decision at 5 mV | at most 3 ns | 0.57 | 0.83 | 0.44 |
-| `feedback_switch` | Feedback switch Ron times 1 pF | at most 2 ns | 0.21 | 1.17 | 0.10 |
+| `ota` | 15,628 um2 | 82.8 um x 188.8 um | 0 errors | match | `doc/ota-layout.png` |
+| `caparray` | 21,810 um2 | 186.0 um x 117.3 um | 0 errors | match | `doc/caparray-layout.png` |
 
-The burst codes were 0, 511, 641 and 1023 at typical and fast_hot and 0, 511,
-640 and 1023 at slow_cold, for ideal codes of 0.78, 511.50, 640.01 and 1022.22.
-In that run the active-power row failed, because the burst bench multiplied the
-average supply current by the supply voltage at its first time point, which is
-0 V once the supply ramps from zero. The average current over three frames was
-1.178 mA at typical, which is 1.41 mW at 1.2 V. The bench now averages v times i
-over the same frames. An earlier typical burst, with the supply at full value
-from the start, gave 1.39 mW.
-
-The gain row of the 20-sample mismatch run is open: samples 7 and 20 find no
-operating point in ngspice, and the 18 others give 0.082 % to 0.134 %. The wake
-stretch row (1.2 us) is missed at 1.366 us. The rows of the real-number model,
-the logic bench and the flow have no bench yet. `signoff/pending` lists these
-with everything else that is not built.
+The areas, DRC and LVS are those of `signoff run signoff/ota.toml` and
+`signoff run signoff/caparray.toml` in the same CI run; both ended in SIGNOFF
+PASS. The plots are made by `make plots` (`scripts/plot_layout.py`, KLayout)
+from the GDS that `make layout` builds. GDS and extraction output are never
+committed.
 
 ## Running
 
 You need the tools of this machine's image: ngspice 45 with its XSPICE
 `d_cosim` code model and `ivlng`, Icarus Verilog 13 (built with libvvp),
-tclsh 8.6 with tcllib, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and
+tclsh 8.6 with tcllib, GNU make, Magic, Netgen, KLayout (for the plots), the
+IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff`, the project's sign-off command. Only a run of `signoff` whose last
 line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`.
@@ -86,9 +117,13 @@ Two commands do all the work on a fresh machine:
 | `make convert` | Runs the burst of four conversions at the typical corner and prints each code with its error. Set `CORNER=slow_cold` or `CORNER=fast_hot` for another corner. |
 | `make test` | Builds the controller from source, runs the project's own tests, runs `signoff run` whole on every configuration in `signoff/`, prints `signoff/pending` and ends with a line `N passed, N failed`. This is what `.ci/run` calls. |
 
-`make wake`, `make sleep`, `make gain`, `make ota`, `make bias`,
-`make phasegen`, `make subadc` and `make ron` run one bench at one corner in
-the same way. Each bench prints its figures as `name = number`, and the run
+`make wake`, `make sleep`, `make gain`, `make gain_skew`, `make ota`,
+`make bias`, `make phasegen`, `make subadc` and `make ron` run one bench at one
+corner in the same way; run `make layout extract` first, since the benches
+simulate the extracted OTA and array and fail when a netlist is missing.
+`make layout` draws the OTA and the array with Magic into `build/layout/`,
+`make extract` writes the OTA's extracted netlist with its fingers merged, and
+`make plots` writes the layout plots. Each bench prints its figures as `name = number`, and the run
 folder is `build/signoff/leabit.sim.BENCH/`.
 
 ## Ports
@@ -156,7 +191,8 @@ so the macro powers down even when the clock stops with the request.
 | `cells/` | one subcircuit a file: `ota`, `bias`, `caparray`, `capswitch`, `subadc`, `phasegen`, and the levels above, `residue` and `leabit` |
 | `rtl/` | the controller and its `d_cosim` wrapper |
 | `tb/` | ngspice benches, and `ctrl.inc`, the controller with its output cells |
-| `scripts/` | `codes.tcl` (code errors of a run) and `test.tcl` (the test command) |
-| `signoff/` | `leabit.toml`, the locked limits and `pending` |
+| `layout/` | Magic Tcl scripts that draw the OTA and the capacitor array |
+| `scripts/` | `codes.tcl` (code errors of a run), `merge_fingers.tcl` (merges the fingers of the extracted OTA), `plot_layout.py` (layout plots) and `test.tcl` (the test command) |
+| `signoff/` | `leabit.toml` (the macro), `ota.toml` and `caparray.toml` (the drawn cells, kind analog), the locked limits and `pending` |
 | `tests/` | the project's own tests, with their inputs in `tests/cases/` |
-| `doc/` | design review table, CPU times, switch sweep and the notes on design failures |
+| `doc/` | design review table, CPU times, crossings, switch sweep, layout plots and the notes on design failures |

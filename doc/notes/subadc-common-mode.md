@@ -14,10 +14,11 @@ Each pair now has an NMOS current-source tail (8/2 um, 10 uA), mirrored from a
 small bias branch inside the sub-ADC, and the pairs have a W/L of 4 so that they
 stay closer to linear at 100 mV. The `subadc` bench ramps both thresholds at 0.57 V,
 0.6 V and 0.63 V of input common mode and prints `th_error_mv`. The schematic gives
-at most 1 mV at typical and fast_hot and 3 mV at slow_cold, which is the 2 mV step
-of the ramps plus the 0.7 % that the ladder switches take from the taps. A copy of
-the deck with the outer ramps at 0.54 V and 0.66 V gave 7 mV and 5 mV at slow_cold
-and 1 mV at fast_hot.
+at most 3 mV at typical and slow_cold and 1 mV at fast_hot (`signoff run
+signoff/leabit.toml`, row `subadc_threshold`), which is the 2 mV step of the
+ramps plus the 0.7 % that the ladder switches take from the taps. A copy of the
+deck with the outer ramps at 0.54 V and 0.66 V gave at most 5 mV at slow_cold and
+3 mV at fast_hot.
 
 The first version took the long tails straight to vss. In power-down their gates
 are clamped to vss, but a long lv NMOS leaks more than a short one: an operating
