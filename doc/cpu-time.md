@@ -6,20 +6,24 @@ merged (`scripts/merge_fingers.tcl`); the other blocks are schematics.
 
 ## Whole CI
 
-The `.ci/run` of commit 4e11b28 on a clean clone, with an empty HOME, on this
-machine's 8 cores, took 19 min 10 s of wall time and 102 min 15 s of user CPU
-plus 25 s of system CPU (`/usr/bin/time` around `make test`, written to
-`build/ci-time.txt`). In that run the burst at slow_cold stopped after 265 s of
-analysis time (see `signoff/pending`, row `leabit:spec:convert`); a whole burst
-takes about 990 s, so a run in which it finishes takes about 115 min of CPU,
-under the 150 CPU-minute budget. On a machine with 2 cores that is about 58 min
-of wall time, under the 120 min at which a CI run does not land.
+The `.ci/run` of commit 3e286cf on a clean clone, with an empty HOME, on this
+machine's 8 cores, took 21 min 27 s of wall time and 108 min 9 s of user CPU
+plus 27 s of system CPU (`/usr/bin/time` around `make test`, written to
+`build/ci-time.txt`): 24 tests passed, none failed, `leabit.toml` ended in
+SIGNOFF OPEN and `ota.toml` and `caparray.toml` in SIGNOFF PASS. In that run the
+burst at slow_cold stopped after 1.14 us of its 4.58 us (see `signoff/pending`,
+row `leabit:spec:convert`); a whole burst takes about 990 s of CPU against
+about 250 s for the stopped part (scaled by simulated time, not measured), so a
+run in which it finishes takes about 121 min of CPU, under the 150 CPU-minute
+budget. On a machine with 2 cores that is about 61 min of wall time, under the
+120 min at which a CI run does not land. The earlier run of commit 4e11b28 took
+19 min 10 s of wall time and 102 min 15 s of user CPU.
 
 ## Each bench
 
 The burst, wake and sleep benches print ngspice's own analysis time (`rusage
-time`); the figures for them come from that CI run, where other runs shared the
-machine. The short benches were timed with `/usr/bin/time` around `signoff sim
+time`); the figures for them come from the CI run of commit 4e11b28, where
+other runs shared the machine. The short benches were timed with `/usr/bin/time` around `signoff sim
 signoff/leabit.toml BENCH --corner C --samples 0` in a copy of the same tree; a
 corner whose row also holds an `at` case runs the bench twice, and the figure
 below is for one run.
