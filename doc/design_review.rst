@@ -5,7 +5,15 @@ The plan was reviewed before any circuit existed, and a second review of the
 plan and the specification followed. Each finding below was worked as a
 concrete failing case. The table gives the fix that the design carries, or the
 reason there is none yet, and the run that covers the case. Runs named here
-are benches of ``signoff/leabit.toml`` unless stated otherwise.
+are benches of ``signoff/leabit.toml`` unless stated otherwise. The figures
+of rows R1 to R9 and P2 come from schematic runs of the first cut. The figures
+of rows R10 to R16 and P1 come from the ``.ci/run`` of commit 4e11b28 on a
+clean clone, which simulated the extracted OTA and array in the ``ota``,
+``bias`` (the OTAs are its load), ``gain``, ``gain_skew``, ``convert``,
+``wake`` and ``sleep`` benches and schematics alone in the ``subadc``,
+``phasegen`` and ``ron`` benches, unless the row names
+another run (the first cut's figures in the failing case, or
+``doc/crossings.md``).
 
 .. list-table::
    :header-rows: 1

@@ -161,14 +161,14 @@ end
 let i_run = 1
 let i_quiet = 1
 let i_sleep = 1
-let i_ladder = 1
+let i_ref = 1
 let i_ref_sleep = 1
 meas tran i_run avg vdd#branch from=250n to=650n > /dev/null
 meas tran i_quiet avg vdd#branch from=1870n to=1890n > /dev/null
 meas tran i_sleep avg vdd#branch from=1910n to=1960n > /dev/null
-meas tran i_ladder avg vrefp_src#branch from=250n to=650n > /dev/null
+meas tran i_ref avg vrefp_src#branch from=250n to=650n > /dev/null
 meas tran i_ref_sleep avg vrefp_src#branch from=1910n to=1960n > /dev/null
-let found = found * (i_run lt 1) * (i_quiet lt 1) * (i_sleep lt 1) * (i_ladder lt 1) * (i_ref_sleep lt 1)
+let found = found * (i_run lt 1) * (i_quiet lt 1) * (i_sleep lt 1) * (i_ref lt 1) * (i_ref_sleep lt 1)
 
 * Report, with the strobe energy scaled to 10 strobes in each 32-clock frame
 if found gt 0
@@ -177,7 +177,7 @@ if found gt 0
   let thr_lo_mv = thr[3] * 1e3
   let i_pd_ua = -i_sleep * 1e6
   let i_ref_pd_ua = -i_ref_sleep * 1e6
-  let i_ref_ua = -i_ladder * 1e6
+  let i_ref_ua = -i_ref * 1e6
   let e_strobe = (i_quiet - i_run) * v(vdd)[0] * 10n
   let p_uw = (-i_quiet * v(vdd)[0] + e_strobe * 9.375e6 + 0.4 * i_ref_ua * 1e-6) * 1e6
   echo "t_decide_ns = $&t_decide_ns"

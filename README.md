@@ -38,7 +38,8 @@ of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C)
 and fast_hot (ff, 1.26 V, 85 C). Source: "extracted" means that the run
 simulated the extracted OTA and capacitor array with the other blocks as
 schematics (signoff labels such a run "schematic", since some blocks are);
-"schematic" means that the bench holds no drawn block. Where a row gives two
+"schematic" means that the bench holds no drawn block. The `bias` bench is
+"extracted" because both OTAs are its load. Where a row gives two
 figures, the first is OTA1 (or the pd release) and the second OTA2 (or the
 supply ramp). Units are those of the limit.
 
@@ -59,7 +60,7 @@ supply ramp). Units are those of the limit.
 | `ota_gain_low_supply` | The same, ff at 1.14 V and 85 C | at least 66 dB | extracted | | | 71.2 |
 | `ota_phase_margin` | OTA phase margin, OTA1 / OTA2 | at least 60 deg | extracted | 77.3 / 74.9 | 85.0 / 78.2 | 75.1 / 73.6 |
 | `cmfb_phase_margin` | CMFB phase margin, worst | at least 45 deg | extracted | 85.0 | 92.8 | 85.1 |
-| `bias_startup` | Bias settling, worst of pd release and supply ramp | at most 250 ns | schematic | 66.9 | 90.0 | 59.8 |
+| `bias_startup` | Bias settling, worst of pd release and supply ramp | at most 250 ns | extracted | 66.9 | 90.0 | 59.8 |
 | `phase_gap` | Smallest phase gap | at least 1.5 ns | schematic | 1.99 | 2.61 | 1.60 |
 | `phase_gap_max` | Largest phase gap | at most 3 ns | schematic | 2.16 | 2.82 | 1.72 |
 | `comparator_decision` | Comparator decision at 5 mV | at most 3 ns | schematic | 0.61 | 0.94 | 0.46 |
@@ -81,11 +82,15 @@ real-number model, the logic bench and the flow have no bench yet.
 Each bench drives vrefp, vrefn and vcm from 0.8 V, 0.4 V and 0.6 V through
 50 ohm, and the macro assumes a reference source of that impedance or lower.
 While converting, the macro draws a mean of 2.5 uA from vrefp and returns
-2.5 uA into vrefn at typical (`i_refp_ua` and `i_refn_ua` of `convert`): about
+2.5 uA into vrefn at typical (`i_refp_ua` and `i_refn_ua` of `convert` in the
+same CI run, extracted OTA and array): about
 2 uA of DC current in the sub-ADC's threshold ladder, the rest the DAC's
 charge. Through 50 ohm that moves each reference by about 0.13 mV, so the span
-vrefp - vrefn shrinks by about 0.25 mV, 0.06 % of full scale. In power-down the ladder is off. The gain bench adds 1 pF on each
-reference pin for the pin's wiring and ESD (`doc/notes/gain-reference-pin.md`).
+vrefp - vrefn shrinks by about 0.25 mV, 0.06 % of full scale. In power-down
+the ladder is off. The gain bench adds 1 pF on each reference pin for the
+pin's wiring and ESD (`doc/notes/gain-reference-pin.md`); the macro benches
+keep bare pins, because the same 1 pF stopped the typical burst
+(`doc/notes/convert-slow-cold-timestep.md`).
 
 ### Layout
 
