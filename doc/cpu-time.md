@@ -6,46 +6,54 @@ merged (`scripts/merge_fingers.tcl`); the other blocks are schematics.
 
 ## Whole CI
 
-The `.ci/run` of commit 3e286cf on a clean clone, with an empty HOME, on this
-machine's 8 cores, took 21 min 27 s of wall time and 108 min 9 s of user CPU
-plus 27 s of system CPU (`/usr/bin/time` around `make test`, written to
+The `.ci/run` of commit 36a13aa on a clean clone, with an empty HOME, on this
+machine's 8 cores, took 18 min 2 s of wall time and 87 min 41 s of user CPU
+plus 21 s of system CPU (`/usr/bin/time` around `make test`, written to
 `build/ci-time.txt`): 24 tests passed, none failed, `leabit.toml` ended in
 SIGNOFF OPEN and `ota.toml` and `caparray.toml` in SIGNOFF PASS. In that run the
-burst at slow_cold stopped after 1.14 us of its 4.58 us (see `signoff/pending`,
-row `leabit:spec:convert`); a whole burst takes about 990 s of CPU against
-about 250 s for the stopped part (scaled by simulated time, not measured), so a
-run in which it finishes takes about 121 min of CPU, under the 150 CPU-minute
-budget. On a machine with 2 cores that is about 61 min of wall time, under the
-120 min at which a CI run does not land. The earlier run of commit 4e11b28 took
-19 min 10 s of wall time and 102 min 15 s of user CPU.
+burst at slow_cold stopped at 1.142 us of its 4.58 us after 220 s of analysis
+time (see `signoff/pending`, row `leabit:spec:convert`); a whole burst takes
+about 960 s, so a run in which it finishes would take about 100 min of CPU,
+under the 150 CPU-minute budget. On a machine with 2 cores that is about 50 min
+of wall time, under the 120 min at which a CI run does not land. Earlier clean
+clone runs, with other runs sharing the machine, took 21 min 27 s and 108 min
+9 s of user CPU (commit 3e286cf) and 19 min 10 s and 102 min 15 s (commit
+4e11b28), with the same circuits.
 
 ## Each bench
 
-The burst, wake and sleep benches print ngspice's own analysis time (`rusage
-time`); the figures for them come from the CI run of commit 4e11b28, where
-other runs shared the machine. The short benches were timed with `/usr/bin/time` around `signoff sim
-signoff/leabit.toml BENCH --corner C --samples 0` in a copy of the same tree; a
-corner whose row also holds an `at` case runs the bench twice, and the figure
-below is for one run.
+In the "extracted" columns the OTA and the array are extracted; the burst, wake
+and sleep figures are ngspice's own analysis time (`rusage time`) in the CI run
+of commit 36a13aa. The short benches were timed in a copy of commit 4e11b28
+with `/usr/bin/time` around `signoff sim signoff/leabit.toml BENCH --corner C
+--samples 0`; a corner whose row also holds an `at` case runs the bench twice,
+and the figure below is for one run. The "schematic" column is the user time of
+the same command at typical in a copy of commit 36a13aa with the `layout` and
+`extracted` keys of the OTA and the array removed, with a CI run sharing the
+machine; there the gain command ran its two cases (the row and its low-supply
+`at` case) side by side in 119 s, about 60 s each, and the command's own time
+of about 1 s is included in each figure. The subadc, phasegen and ron benches
+hold no drawn block.
 
-| Bench | typical (s) | slow_cold (s) | fast_hot (s) | Simulated time |
-|---|---|---|---|---|
-| convert | 991 | 265, stopped | 972 | 4.58 us |
-| wake | 314 | 325 | 296 | 1.61 us |
-| sleep | 91 | 84 | 59 | 1.5 us |
-| gain | about 62 | about 65 | about 61 | 0.74 us |
-| gain, 20 mismatch samples | 1768 for the 22 runs | | | |
-| subadc | 81 | 114 | 110 | 1.97 us |
-| phasegen | 35 | | | |
-| bias | 17 | | | |
-| ota | 10 | | | |
-| ron | 2 | | | DC sweep |
+| Bench | extracted, typical (s) | extracted, slow_cold (s) | extracted, fast_hot (s) | schematic, typical (s) | Simulated time |
+|---|---|---|---|---|---|
+| convert | 963 | 220, stopped | 954 | 777 | 4.58 us |
+| wake | 304 | 311 | 296 | 235 | 1.61 us |
+| sleep | 44 | 46 | 47 | 43 | 1.5 us |
+| gain | about 62 | about 65 | about 61 | about 60 | 0.74 us |
+| gain, 20 mismatch samples | 1768 for the 22 runs | | | | |
+| subadc | | | | 81 at typical, 114 at slow_cold, 110 at fast_hot | 1.97 us |
+| phasegen | | | | 35 | |
+| bias | 17 | | | 14 | |
+| ota | 10 | | | 11 | |
+| ron | | | | 2 | DC sweep |
 
-The schematic times of the first cut, for comparison, were 2042 s for the burst
-and 665 s for the wake-up at typical, with trtol at 1 and the gain bench stepped
-at 50 ps. The extracted OTA with one device a finger, as Magic writes it, took
-502 s for the wake-up at typical against 280 s with the fingers merged, with the
-same code and figures.
+The schematic burst at typical gave the same codes as the extracted one (worst
+error 0.50 LSB) and 1.379 mW. The schematic times of the first cut, for
+comparison, were 2042 s for the burst and 665 s for the wake-up at typical,
+with trtol at 1 and the gain bench stepped at 50 ps. The extracted OTA with one
+device a finger, as Magic writes it, took 502 s for the wake-up at typical
+against 280 s with the fingers merged, with the same code and figures.
 
 ## Simulator options and their evidence
 
