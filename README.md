@@ -33,8 +33,9 @@ schematics with junction areas and estimated wire loads.
 ## Results
 
 The figures below come from the `signoff run` of `.ci/run` on a clean clone of
-commit 4e11b28 (`build/signoff/leabit/spec/values.csv`), at the three corners
-of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C)
+commit 4e11b28 (`build/signoff/leabit/spec/values.csv`); the same run on commit
+36a13aa, with the same circuits, gave the same figures to the digits shown. They
+are given at the three corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C)
 and fast_hot (ff, 1.26 V, 85 C). Source: "extracted" means that the run
 simulated the extracted OTA and capacitor array with the other blocks as
 schematics (signoff labels such a run "schematic", since some blocks are);
