@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module leabit_ctrl #(
-  parameter int unsigned WAKE = 10
+  parameter int unsigned WAKE = 4
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -6,11 +6,11 @@
 
 .param tclk=33.333n
 .param tstart=5n
-* The level of frame j holds from clock 8 + 32 j until its sampling edge
-.param tlevel1={tstart + tclk*40 + 2n}
-.param tlevel2={tstart + tclk*72 + 2n}
-.param tlevel3={tstart + tclk*104 + 2n}
-.param tstop={tstart + tclk*137 + 5n}
+* The level of frame j holds from clock 2 + 32 j until its sampling edge
+.param tlevel1={tstart + tclk*34 + 2n}
+.param tlevel2={tstart + tclk*66 + 2n}
+.param tlevel3={tstart + tclk*98 + 2n}
+.param tstop={tstart + tclk*131 + 5n}
 
 * Supplies ramped from zero
 * The run starts from all nodes at 0 V (uic) and powers up in 20 ns, because
@@ -60,15 +60,15 @@ rusage time
 
 * Average analog power over three whole frames
 let power_mw = -v(vdd) * vdd#branch * 1000
-meas tran p_avg avg power_mw from=438.33n to=3638.3n
+meas tran p_avg avg power_mw from=238.33n to=3438.3n
 echo "p_mw = $&p_avg"
 
 * Average the reference currents over the same frames
 * Positive is drawn from vrefp and returned into vrefn.
 let irefp_ua = -vrefp_src#branch * 1e6
 let irefn_ua = vrefn_src#branch * 1e6
-meas tran i_refp avg irefp_ua from=438.33n to=3638.3n
-meas tran i_refn avg irefn_ua from=438.33n to=3638.3n
+meas tran i_refp avg irefp_ua from=238.33n to=3438.3n
+meas tran i_refn avg irefn_ua from=238.33n to=3438.3n
 echo "i_refp_ua = $&i_refp"
 echo "i_refn_ua = $&i_refn"
 .endc

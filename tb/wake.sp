@@ -7,7 +7,7 @@
 .param tclk=33.333n
 .param tstart=5n
 .param trelease={tstart + 6*tclk + 0.6n}
-.param tstop={tstart + 48*tclk}
+.param tstop={tstart + 43*tclk}
 
 * Supplies ramped from zero
 * The run starts from all nodes at 0 V (uic) and powers up in 20 ns, because

@@ -185,9 +185,11 @@ clamp(floor((acc + 1)/2) + 511, 0, 1023) with a one-clock `valid` at n = 28.
 The ideal code of an input is vin/LSB + 511.5 with an LSB of 781.25 uV.
 
 After `pd` falls the controller needs up to three clocks to synchronise it,
-then tracks for W = 10 clocks while the bias settles and the CMFB is preset,
-and then converts. The first code therefore arrives 41 to 42 clocks (about
-1.37 us) after the release. A rising `pd` sets the synchroniser at once,
+then tracks for W = 4 clocks while the bias settles and the CMFB is preset
+(two clocks of preset, then two with the CMFB free), and then converts. The
+first code therefore arrives 35 to 36 clocks (about 1.17 us) after the
+release. The bias settles within 90 ns at every corner, well inside the
+133 ns of the wake count. A rising `pd` sets the synchroniser at once,
 so the macro powers down even when the clock stops with the request.
 
 ## Repository

@@ -21,7 +21,23 @@ Runs, each in its own copy of the tree at commit 4e11b28 with one change:
 | Magic's netlist of one device a finger in place of the merged one | 4.242 us, after codes 1, 511 and 640 |
 
 The 1 pF on the pins also stopped the typical burst at 3.726 us, so the pin
-capacitance was kept in the gain bench only. The cause is not found yet: ngspice
-names no node for most stops, so the next step is a run that saves every node
-of the OTA and the capacitor switches over the last clock before a stop. The row
-stands in `signoff/pending` with these attempts.
+capacitance was kept in the gain bench only.
+
+When the wake count W was cut from 10 to 4 clocks, the wake bench at slow_cold
+stopped the same way, at 1.042 us, 3.7 ns after a rising clock edge, during its
+first conversion. Run again with `set xtrtol=7` taken out of the sign-off
+configuration's `[spice]` init, so that ngspice keeps trtol at 1 beside the
+XSPICE controller as it does by default, the same wake deck converted (code
+972, 1.1662 us, 418 s of CPU), and so did the burst:
+
+| Change | Result |
+|---|---|
+| trtol left at 1 (`set xtrtol=7` removed), W = 4 | all four codes, 1, 511, 640 and 1022, worst error 0.50 LSB, 1.008 mW, 1546 s of CPU |
+
+Both runs point to the time-step control. With trtol at 7 the
+truncation-error estimate allows steps about seven times longer, and every stop
+fell where the early phases switch, which the clock source marks with no
+breakpoint. Which node failed to converge was not found: a rerun that saved
+every node from 1.035 us did not stop at all. The option had been kept for its
+CPU time on runs at typical, where it never stopped. Every macro bench now
+runs with trtol at 1, and `doc/cpu-time.md` gives the CPU time it costs.
