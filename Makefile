@@ -5,7 +5,7 @@ CORNER ?= typical
 RTL := rtl/leabit_ctrl.sv rtl/leabit_cosim.sv
 COSIM := build/rtl/leabit_cosim.vvp
 
-.PHONY: all rtl layout extract plots convert wake sleep gain gain_skew ota bias phasegen subadc ron unit test clean
+.PHONY: all rtl layout extract plots convert wake sleep gain gain_skew ota bias phasegen subadc ron logic flow unit test clean
 
 all: rtl
 
@@ -46,6 +46,14 @@ convert wake sleep gain gain_skew ota bias phasegen subadc ron: rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 || status=$$?; \
 	grep -hs '^level' build/signoff/leabit.sim.$@/spec/$@/$(CORNER)/post.log; \
 	exit $$status
+
+# Logic bench around the model and reset test, in Icarus
+logic:
+	tclsh scripts/logic.tcl
+
+# Controller through the ORFS flow, timed at the slow and fast corners
+flow:
+	tclsh flow/run.tcl
 
 # Project tests
 unit:
