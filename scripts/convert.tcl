@@ -1,0 +1,108 @@
+#!/usr/bin/env tclsh
+# Burst conversion and the model's agreement
+
+set root [pwd]
+set levels {-399 0 100.4 399}
+
+proc fail {message} {
+    puts stderr "convert: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set; run this bench through signoff"
+    }
+}
+set dir $env(SIGNOFF_DIR)
+
+# Copy a deck with its project includes written inline
+# The controller's include names the Icarus image under $ROOT.
+proc inline {path} {
+    global root
+    if {![file readable $path]} {
+        fail "no file $path"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set text ""
+    foreach line $lines {
+        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> name]
+                && [file pathtype $name] eq "relative"} {
+            append text [inline [file join $root $name]]
+            continue
+        }
+        append text [string map [list {$ROOT} $root] $line] "\n"
+    }
+    return $text
+}
+
+# Write the burst deck on this corner's netlist
+set handle [open [file join $root tb convert.sp] r]
+gets $handle title
+close $handle
+set body [inline [file join $root tb convert.sp]]
+set body [string range $body [expr {[string first "\n" $body] + 1}] end]
+set deck [file join $dir burst.sp]
+set handle [open $deck w]
+puts $handle $title
+puts $handle ".include $env(SIGNOFF_HEADER)"
+puts $handle ".include $env(SIGNOFF_NETLIST)"
+puts -nonewline $handle $body
+close $handle
+
+# Run the burst
+puts "convert: burst on the transistors at $env(SIGNOFF_CORNER)"
+flush stdout
+set log [file join $dir burst.log]
+file delete -force [file join $dir codes.txt]
+set status [catch {exec -ignorestderr sh -c "cd '$dir' && exec ngspice -b burst.sp" >& $log}]
+set handle [open $log r]
+set text [read $handle]
+close $handle
+foreach pattern {{timestep too small} {simulation\(s\) aborted} {^Error}} {
+    if {[regexp -line -nocase $pattern $text line]} {
+        fail "ngspice stopped: [string trim $line] (see $log)"
+    }
+}
+if {$status != 0} {
+    fail "ngspice exited with an error (see $log)"
+}
+
+# Pass on the deck's own figures
+foreach name {p_mw i_refp_ua i_refn_ua} {
+    if {![regexp -line "^$name = (\\S+)\$" $text -> value]
+            || ![string is double -strict $value]} {
+        fail "the burst printed no number for $name (see $log)"
+    }
+    puts "$name = $value"
+}
+
+# Compare the codes with the levels
+if {[catch {exec tclsh [file join $root scripts codes.tcl] \
+        [file join $dir codes.txt] {*}$levels} output]} {
+    fail $output
+}
+puts $output
+
+# Run the model on the same levels with this corner's block parameters
+set model_dir [file join $dir model]
+file mkdir $model_dir
+puts "convert: model parameters at $env(SIGNOFF_CORNER)"
+flush stdout
+if {[catch {exec tclsh [file join $root model params.tcl] $model_dir 2>@ stderr} output]} {
+    fail "model parameters: $output"
+}
+puts $output
+set params [file join $model_dir params.txt]
+if {[catch {exec tclsh [file join $root model run.tcl] -params $params \
+        -dir $model_dir -levels {*}$levels 2>@ stderr} output]} {
+    fail "model run: $output"
+}
+puts $output
+if {[catch {exec tclsh [file join $root scripts agree.tcl] \
+        [file join $dir codes.txt] [file join $model_dir levels.txt]} output]} {
+    fail $output
+}
+puts $output
