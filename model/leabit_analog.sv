@@ -1,0 +1,216 @@
+// Leabit analog stage, real-number model
+
+`timescale 1ns / 1ps
+
+module leabit_analog (
+  input  logic clk,
+  input  logic pd_a,
+  input  logic trk,
+  input  logic s,
+  input  logic a,
+  input  logic h,
+  input  logic cmp_en,
+  input  logic dacp,
+  input  logic dacn,
+  input  logic cmfb_init,
+  input  real  vin,
+  output logic dh,
+  output logic dl
+);
+
+  localparam real VR = 0.4;
+
+  // Stage parameters, ideal until a parameter file is read
+  real c1p = 0.5, c2p = 0.5, c3p = 0.5, c4p = 0.5;
+  real c1n = 0.5, c2n = 0.5, c3n = 0.5, c4n = 0.5;
+  real cx1p = 0.0, cx1n = 0.0, cx2p = 0.0, cx2n = 0.0;
+  real a1_db_0 = 0.0, a1_db_pos = 0.0, a1_db_neg = 0.0;
+  real a2_db_0 = 0.0, a2_db_pos = 0.0, a2_db_neg = 0.0;
+  real tau1_ns = 0.0, tau2_ns = 0.0;
+  real settle_ns = 0.0, strobe_ns = 0.0;
+  real thr_hi_mv = 100.0, thr_lo_mv = -100.0;
+  real ktc_uv = 0.0;
+  bit  finite_gain = 0;
+
+  // Stage state, differential volts
+  real sampled;
+  real o1, va, vh, o2;
+  integer seed = 1;
+
+  // Read the parameter file and the seed
+  initial begin
+    string path;
+    int    noise;
+
+    if ($value$plusargs("params=%s", path))
+      read_params(path);
+    if ($value$plusargs("seed=%d", seed))
+      $display("leabit_analog: seed %0d", seed);
+    if ($value$plusargs("noise=%d", noise) && noise == 0)
+      ktc_uv = 0.0;
+  end
+
+  task automatic read_params(input string path);
+    integer file, count;
+    string  line, name;
+    real    value;
+    int     seen;
+
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "leabit_analog: cannot open %s", path);
+    seen = 0;
+    while (!$feof(file)) begin
+      line = "";
+      count = $fgets(line, file);
+      if (count == 0 || line.len() <= 1 || line.substr(0, 0) == "#") continue;
+      count = $sscanf(line, "%s %f", name, value);
+      if (count != 2) $fatal(1, "leabit_analog: cannot read '%s' in %s", line, path);
+      case (name)
+        "c1p": c1p = value;
+        "c2p": c2p = value;
+        "c3p": c3p = value;
+        "c4p": c4p = value;
+        "c1n": c1n = value;
+        "c2n": c2n = value;
+        "c3n": c3n = value;
+        "c4n": c4n = value;
+        "cx1p": cx1p = value;
+        "cx1n": cx1n = value;
+        "cx2p": cx2p = value;
+        "cx2n": cx2n = value;
+        "a1_db_0": a1_db_0 = value;
+        "a1_db_pos": a1_db_pos = value;
+        "a1_db_neg": a1_db_neg = value;
+        "a2_db_0": a2_db_0 = value;
+        "a2_db_pos": a2_db_pos = value;
+        "a2_db_neg": a2_db_neg = value;
+        "tau1_ns": tau1_ns = value;
+        "tau2_ns": tau2_ns = value;
+        "settle_ns": settle_ns = value;
+        "strobe_ns": strobe_ns = value;
+        "thr_hi_mv": thr_hi_mv = value;
+        "thr_lo_mv": thr_lo_mv = value;
+        "ktc_uv": ktc_uv = value;
+        default: $fatal(1, "leabit_analog: unknown parameter %s in %s", name, path);
+      endcase
+      seen++;
+    end
+    $fclose(file);
+    if (seen != 25) $fatal(1, "leabit_analog: %s sets %0d of 25 parameters", path, seen);
+    finite_gain = 1;
+    $display("leabit_analog: parameters from %s", path);
+  endtask
+
+  // Input error of an OTA for a differential output
+  // The inverse gain is interpolated linearly in the output between 0 V and +-0.4 V
+  // and integrated, so that the error follows the incremental gain of the block run.
+  function automatic real ota_error(input real vout, input real db_0, input real db_pos,
+                                    input real db_neg);
+    real inv_0, inv_end, swing, linear;
+    if (!finite_gain) return 0.0;
+    inv_0 = 10.0 ** (-db_0 / 20.0);
+    inv_end = 10.0 ** (-(vout >= 0.0 ? db_pos : db_neg) / 20.0);
+    swing = vout >= 0.0 ? vout : -vout;
+    linear = swing < 0.4 ? swing : 0.4;
+    return (vout >= 0.0 ? 1.0 : -1.0) * (inv_0 * linear + (inv_end - inv_0) * linear * linear / 0.8
+                                         + inv_end * (swing - linear));
+  endfunction
+
+  // Output of a flipped stage from its charge, one side at a time
+  // Each side holds the charge q on its top plates; cf is its feedback capacitance and
+  // ctotal everything on its summing node. The summing nodes sit at -+e/2 for an
+  // OTA input error e, so the output is found by a few fixed-point steps.
+  function automatic real flip(input real qp, input real cfp, input real ctp,
+                               input real qn, input real cfn, input real ctn,
+                               input bit second);
+    real vout, error;
+    vout = qp / cfp - qn / cfn;
+    repeat (4) begin
+      error = second ? ota_error(vout, a2_db_0, a2_db_pos, a2_db_neg)
+                     : ota_error(vout, a1_db_0, a1_db_pos, a1_db_neg);
+      vout = (qp - ctp * error / 2.0) / cfp - (qn + ctn * error / 2.0) / cfn;
+    end
+    return vout;
+  endfunction
+
+  // Settle a phase output towards its target
+  function automatic real settle(input real start, input real target, input real tau,
+                                 input real time_ns);
+    if (tau <= 0.0) return target;
+    return target + (start - target) * $exp(-time_ns / tau);
+  endfunction
+
+  // DAC level of the registered decision
+  function automatic real dac_level();
+    return dacp ? VR : dacn ? -VR : 0.0;
+  endfunction
+
+  // Phase A target: C1 in feedback, C2 bottom on the DAC
+  function automatic real amplify_a();
+    real qp, qn;
+    qp = (c1p + c2p) * sampled / 2.0 - c2p * dac_level() / 2.0;
+    qn = -(c1n + c2n) * sampled / 2.0 + c2n * dac_level() / 2.0;
+    return flip(qp, c1p, c1p + c2p + cx1p, qn, c1n, c1n + c2n + cx1n, 0);
+  endfunction
+
+  // Phase H target: C2 in feedback, C1 bottom on the DAC
+  function automatic real amplify_h();
+    real qp, qn;
+    qp = (c1p + c2p) * sampled / 2.0 - c1p * dac_level() / 2.0;
+    qn = -(c1n + c2n) * sampled / 2.0 + c1n * dac_level() / 2.0;
+    return flip(qp, c2p, c1p + c2p + cx1p, qn, c2n, c1n + c2n + cx1n, 0);
+  endfunction
+
+  // Phase S target: C3 and C4 in parallel around OTA2
+  function automatic real average_s();
+    real qp, qn;
+    qp = (c3p * va + c4p * vh) / 2.0;
+    qn = -(c3n * va + c4n * vh) / 2.0;
+    return flip(qp, c3p + c4p, c3p + c4p + cx2p, qn, c3n + c4n, c3n + c4n + cx2n, 1);
+  endfunction
+
+  // Sampled kTC noise, differential volts
+  function automatic real ktc_noise();
+    if (ktc_uv <= 0.0) return 0.0;
+    return ktc_uv * 1.0e-6 * $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  // Close the phase that ends at this edge
+  // The requests change on the same edge with nonblocking assignments, so this block
+  // still reads the phase that has just run.
+  always @(posedge clk) begin
+    if (pd_a || cmfb_init) begin
+      o1 = 0.0;
+      o2 = 0.0;
+    end else if (trk) begin
+      sampled = vin + ktc_noise();
+      o1 = 0.0;
+    end else if (a) begin
+      o1 = settle(0.0, amplify_a(), tau1_ns, settle_ns);
+      va = o1;
+    end else if (h) begin
+      o1 = settle(o1, amplify_h(), tau1_ns, settle_ns);
+      vh = o1;
+    end else if (s) begin
+      o2 = settle(0.0, average_s(), tau2_ns, settle_ns);
+      sampled = o2 + ktc_noise();
+      o1 = 0.0;
+    end
+  end
+
+  // Strobe the comparators at the falling edge
+  // At the end of tracking they see the input, in H(k) the output of OTA1 part way
+  // through its settling.
+  always @(negedge clk) begin
+    real level;
+    if (pd_a) begin
+      dh <= 1'b0;
+      dl <= 1'b0;
+    end else if (cmp_en) begin
+      level = trk ? vin : settle(o1, amplify_h(), tau1_ns, strobe_ns);
+      dh <= level > thr_hi_mv * 1.0e-3;
+      dl <= level > thr_lo_mv * 1.0e-3;
+    end
+  end
+
+endmodule
