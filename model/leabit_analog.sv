@@ -51,52 +51,56 @@ module leabit_analog (
   end
 
   task automatic read_params(input string path);
-    integer file, count;
-    string  line, name;
+    integer file, count, index;
+    string  line, name, extra;
     real    value;
-    int     seen;
+    bit [24:0] seen;
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "leabit_analog: cannot open %s", path);
-    seen = 0;
+    seen = '0;
     while (!$feof(file)) begin
       line = "";
       count = $fgets(line, file);
       if (count == 0 || line.len() <= 1 || line.substr(0, 0) == "#") continue;
-      count = $sscanf(line, "%s %f", name, value);
+      count = $sscanf(line, "%s %f %s", name, value, extra);
       if (count != 2) $fatal(1, "leabit_analog: cannot read '%s' in %s", line, path);
-      case (name)
-        "c1p": c1p = value;
-        "c2p": c2p = value;
-        "c3p": c3p = value;
-        "c4p": c4p = value;
-        "c1n": c1n = value;
-        "c2n": c2n = value;
-        "c3n": c3n = value;
-        "c4n": c4n = value;
-        "cx1p": cx1p = value;
-        "cx1n": cx1n = value;
-        "cx2p": cx2p = value;
-        "cx2n": cx2n = value;
-        "a1_db_0": a1_db_0 = value;
-        "a1_db_pos": a1_db_pos = value;
-        "a1_db_neg": a1_db_neg = value;
-        "a2_db_0": a2_db_0 = value;
-        "a2_db_pos": a2_db_pos = value;
-        "a2_db_neg": a2_db_neg = value;
-        "tau1_ns": tau1_ns = value;
-        "tau2_ns": tau2_ns = value;
-        "settle_ns": settle_ns = value;
-        "strobe_ns": strobe_ns = value;
-        "thr_hi_mv": thr_hi_mv = value;
-        "thr_lo_mv": thr_lo_mv = value;
-        "ktc_uv": ktc_uv = value;
-        default: $fatal(1, "leabit_analog: unknown parameter %s in %s", name, path);
-      endcase
-      seen++;
+      if (name == "c1p_pf")    begin index =  0; c1p = value; end
+      else if (name == "c2p_pf")    begin index =  1; c2p = value; end
+      else if (name == "c3p_pf")    begin index =  2; c3p = value; end
+      else if (name == "c4p_pf")    begin index =  3; c4p = value; end
+      else if (name == "c1n_pf")    begin index =  4; c1n = value; end
+      else if (name == "c2n_pf")    begin index =  5; c2n = value; end
+      else if (name == "c3n_pf")    begin index =  6; c3n = value; end
+      else if (name == "c4n_pf")    begin index =  7; c4n = value; end
+      else if (name == "cx1p_pf")   begin index =  8; cx1p = value; end
+      else if (name == "cx1n_pf")   begin index =  9; cx1n = value; end
+      else if (name == "cx2p_pf")   begin index = 10; cx2p = value; end
+      else if (name == "cx2n_pf")   begin index = 11; cx2n = value; end
+      else if (name == "a1_db_0")   begin index = 12; a1_db_0 = value; end
+      else if (name == "a1_db_pos") begin index = 13; a1_db_pos = value; end
+      else if (name == "a1_db_neg") begin index = 14; a1_db_neg = value; end
+      else if (name == "a2_db_0")   begin index = 15; a2_db_0 = value; end
+      else if (name == "a2_db_pos") begin index = 16; a2_db_pos = value; end
+      else if (name == "a2_db_neg") begin index = 17; a2_db_neg = value; end
+      else if (name == "tau1_ns")   begin index = 18; tau1_ns = value; end
+      else if (name == "tau2_ns")   begin index = 19; tau2_ns = value; end
+      else if (name == "settle_ns") begin index = 20; settle_ns = value; end
+      else if (name == "strobe_ns") begin index = 21; strobe_ns = value; end
+      else if (name == "thr_hi_mv") begin index = 22; thr_hi_mv = value; end
+      else if (name == "thr_lo_mv") begin index = 23; thr_lo_mv = value; end
+      else if (name == "ktc_uv")    begin index = 24; ktc_uv = value; end
+      else $fatal(1, "leabit_analog: unknown parameter %s in %s", name, path);
+      if (seen[index]) $fatal(1, "leabit_analog: %s is set twice in %s", name, path);
+      seen[index] = 1'b1;
     end
     $fclose(file);
-    if (seen != 25) $fatal(1, "leabit_analog: %s sets %0d of 25 parameters", path, seen);
+    if (!(&seen)) $fatal(1, "leabit_analog: %s sets %0d of 25 parameters", path, $countones(seen));
+    if (c1p <= 0.0 || c2p <= 0.0 || c3p <= 0.0 || c4p <= 0.0 ||
+        c1n <= 0.0 || c2n <= 0.0 || c3n <= 0.0 || c4n <= 0.0)
+      $fatal(1, "leabit_analog: %s holds a capacitor that is not positive", path);
+    if (tau1_ns < 0.0 || tau2_ns < 0.0 || settle_ns <= 0.0 || strobe_ns <= 0.0 || ktc_uv < 0.0)
+      $fatal(1, "leabit_analog: %s holds a negative time or noise", path);
     finite_gain = 1;
     $display("leabit_analog: parameters from %s", path);
   endtask
@@ -170,9 +174,12 @@ module leabit_analog (
   endfunction
 
   // Sampled kTC noise, differential volts
-  function automatic real ktc_noise();
+  // ktc_uv holds for C1 and C2 together, and scales as 1/sqrt(C) for C3 and C4.
+  function automatic real ktc_noise(input real c_side);
+    real sigma;
     if (ktc_uv <= 0.0) return 0.0;
-    return ktc_uv * 1.0e-6 * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    sigma = ktc_uv * 1.0e-6 * $sqrt((c1p + c2p + c1n + c2n) / 2.0 / c_side);
+    return sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
   endfunction
 
   // Close the phase that ends at this edge
@@ -183,17 +190,17 @@ module leabit_analog (
       o1 = 0.0;
       o2 = 0.0;
     end else if (trk) begin
-      sampled = vin + ktc_noise();
+      sampled = vin + ktc_noise((c1p + c2p + c1n + c2n) / 2.0);
       o1 = 0.0;
     end else if (a) begin
       o1 = settle(0.0, amplify_a(), tau1_ns, settle_ns);
-      va = o1;
+      va = o1 + ktc_noise((c3p + c3n) / 2.0);
     end else if (h) begin
       o1 = settle(o1, amplify_h(), tau1_ns, settle_ns);
-      vh = o1;
+      vh = o1 + ktc_noise((c4p + c4n) / 2.0);
     end else if (s) begin
       o2 = settle(0.0, average_s(), tau2_ns, settle_ns);
-      sampled = o2 + ktc_noise();
+      sampled = o2 + ktc_noise((c1p + c2p + c1n + c2n) / 2.0);
       o1 = 0.0;
     end
   end

@@ -19,6 +19,7 @@ module leabit_tb;
   string levels_path, codes_path;
   real   sine_amp_v = 0.0, sine_hz = 0.0;
   real   levels[$];
+  int    cycles = 0;
   int    count = 0;
   int    index = 0;
   int    codes;
@@ -33,7 +34,7 @@ module leabit_tb;
     codes = $fopen(codes_path, "w");
     if (codes == 0) $fatal(1, "leabit_tb: cannot write %s", codes_path);
 
-    // Read the levels, one differential volt value a conversion
+    // Read the levels, one differential voltage a conversion
     if ($value$plusargs("levels=%s", levels_path)) begin
       file = $fopen(levels_path, "r");
       if (file == 0) $fatal(1, "leabit_tb: cannot open %s", levels_path);
@@ -46,31 +47,35 @@ module leabit_tb;
       $fclose(file);
       count = levels.size();
       vin = levels[0];
-    end else if ($value$plusargs("sine_hz=%f", sine_hz)) begin
+
+    // Or set up a coherent sine of a whole number of cycles over the record
+    end else if ($value$plusargs("cycles=%d", cycles)) begin
       sine = 1'b1;
       if (!$value$plusargs("sine_amp_v=%f", sine_amp_v) || !$value$plusargs("count=%d", count))
         $fatal(1, "leabit_tb: a sine needs +sine_amp_v and +count");
+      sine_hz = cycles / (count * 64.0 * HALF_NS * 1.0e-9);
     end else
-      $fatal(1, "leabit_tb: give +levels=FILE or +sine_hz");
+      $fatal(1, "leabit_tb: give +levels=FILE or +cycles=N");
     if (count == 0) $fatal(1, "leabit_tb: nothing to convert");
     $display("leabit_tb: %0d conversions", count);
-
-    // Release reset after two clocks
-    repeat (4) #(HALF_NS) clk = ~clk;
-    rst_n = 1'b1;
   end
 
   // Run the clock and move the input between edges
-  // A sine input is set half way between edges to its value at the coming edge, so the
-  // comparators and the sampling edge see the exact sine at their instants.
+  // Edge times are counted, not summed, so the sampling instants stay exactly 32
+  // clocks apart. A sine is set half way between edges to its value at the coming
+  // edge, so the comparators and the sampling edge see the exact sine.
   initial begin
-    #(4 * HALF_NS);
+    real edge_ns;
+    int  edges;
+    edges = 0;
     forever begin
-      #(HALF_NS / 2.0);
-      if (sine) vin = sine_amp_v * $sin(2.0 * 3.14159265358979323846 * sine_hz *
-                                        ($realtime + HALF_NS / 2.0) * 1.0e-9);
-      #(HALF_NS / 2.0);
+      edges++;
+      edge_ns = edges * HALF_NS;
+      #(edge_ns - HALF_NS / 2.0 - $realtime);
+      if (sine) vin = sine_amp_v * $sin(2.0 * 3.14159265358979323846 * sine_hz * edge_ns * 1.0e-9);
+      #(edge_ns - $realtime);
       clk = ~clk;
+      if (edges == 4) rst_n = 1'b1;
     end
   end
 
