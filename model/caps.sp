@@ -105,7 +105,11 @@ vb4n b4n 0 dc 0.6 ac 0
 
 .control
 set num_threads=1
-let omega = 2*pi*1e6
+
+* Keep the logic high level for phase S
+op
+let level = v(dvdd)
+set high = "$&level"
 
 * Read each capacitor from its bottom plate to its summing node
 * A figure is printed as soon as it is found, because each analysis starts a
@@ -113,42 +117,42 @@ let omega = 2*pi*1e6
 echo "caps: capacitors of the array"
 alter vb1p acmag=1
 ac lin 1 1meg 1meg
-let c1p = abs(imag(i(vt1p)))/omega*1e12
+let c1p = abs(imag(i(vt1p)))/(2*pi*1e6)*1e12
 echo "c1p_pf = $&c1p"
 alter vb1p acmag=0
 alter vb2p acmag=1
 ac lin 1 1meg 1meg
-let c2p = abs(imag(i(vt1p)))/omega*1e12
+let c2p = abs(imag(i(vt1p)))/(2*pi*1e6)*1e12
 echo "c2p_pf = $&c2p"
 alter vb2p acmag=0
 alter vb3p acmag=1
 ac lin 1 1meg 1meg
-let c3p = abs(imag(i(vt2p)))/omega*1e12
+let c3p = abs(imag(i(vt2p)))/(2*pi*1e6)*1e12
 echo "c3p_pf = $&c3p"
 alter vb3p acmag=0
 alter vb4p acmag=1
 ac lin 1 1meg 1meg
-let c4p = abs(imag(i(vt2p)))/omega*1e12
+let c4p = abs(imag(i(vt2p)))/(2*pi*1e6)*1e12
 echo "c4p_pf = $&c4p"
 alter vb4p acmag=0
 alter vb1n acmag=1
 ac lin 1 1meg 1meg
-let c1n = abs(imag(i(vt1n)))/omega*1e12
+let c1n = abs(imag(i(vt1n)))/(2*pi*1e6)*1e12
 echo "c1n_pf = $&c1n"
 alter vb1n acmag=0
 alter vb2n acmag=1
 ac lin 1 1meg 1meg
-let c2n = abs(imag(i(vt1n)))/omega*1e12
+let c2n = abs(imag(i(vt1n)))/(2*pi*1e6)*1e12
 echo "c2n_pf = $&c2n"
 alter vb2n acmag=0
 alter vb3n acmag=1
 ac lin 1 1meg 1meg
-let c3n = abs(imag(i(vt2n)))/omega*1e12
+let c3n = abs(imag(i(vt2n)))/(2*pi*1e6)*1e12
 echo "c3n_pf = $&c3n"
 alter vb3n acmag=0
 alter vb4n acmag=1
 ac lin 1 1meg 1meg
-let c4n = abs(imag(i(vt2n)))/omega*1e12
+let c4n = abs(imag(i(vt2n)))/(2*pi*1e6)*1e12
 echo "c4n_pf = $&c4n"
 alter vb4n acmag=0
 
@@ -157,34 +161,33 @@ echo "caps: summing nodes of OTA1 in phase A"
 alter vx1p acmag=0.5
 alter vx1n acmag=0.5
 ac lin 1 1meg 1meg
-let sum1p = abs(imag(i(vx1p)))/omega/0.5*1e12
+let sum1p = abs(imag(i(vx1p)))/(2*pi*1e6)/0.5*1e12
 echo "sum1p_pf = $&sum1p"
-let sum1n = abs(imag(i(vx1n)))/omega/0.5*1e12
+let sum1n = abs(imag(i(vx1n)))/(2*pi*1e6)/0.5*1e12
 echo "sum1n_pf = $&sum1n"
 alter vx1p acmag=0
 alter vx1n acmag=0
 
 * Switch to phase S and drive the summing nodes of OTA2
 echo "caps: summing nodes of OTA2 in phase S"
-let high = v(dvdd)[0]
-alter vl_ptrkb dc=$&high
-alter vl_ptrkeb dc=$&high
+alter vl_ptrkb dc=$high
+alter vl_ptrkeb dc=$high
 alter vl_pa dc=0
 alter vl_pae dc=0
-alter vl_pab dc=$&high
-alter vl_paeb dc=$&high
-alter vl_ps dc=$&high
-alter vl_pse dc=$&high
+alter vl_pab dc=$high
+alter vl_paeb dc=$high
+alter vl_ps dc=$high
+alter vl_pse dc=$high
 alter vl_psb dc=0
 alter vl_pseb dc=0
 alter vl_pr2 dc=0
-alter vl_pr2b dc=$&high
+alter vl_pr2b dc=$high
 alter vx2p acmag=0.5
 alter vx2n acmag=0.5
 ac lin 1 1meg 1meg
-let sum2p = abs(imag(i(vx2p)))/omega/0.5*1e12
+let sum2p = abs(imag(i(vx2p)))/(2*pi*1e6)/0.5*1e12
 echo "sum2p_pf = $&sum2p"
-let sum2n = abs(imag(i(vx2n)))/omega/0.5*1e12
+let sum2n = abs(imag(i(vx2n)))/(2*pi*1e6)/0.5*1e12
 echo "sum2n_pf = $&sum2n"
 
 .endc

@@ -62,7 +62,9 @@ module leabit_analog (
     while (!$feof(file)) begin
       line = "";
       count = $fgets(line, file);
-      if (count == 0 || line.len() <= 1 || line.substr(0, 0) == "#") continue;
+      if (line.len() > 0 && line.substr(line.len() - 1, line.len() - 1) == "\n")
+        line = line.substr(0, line.len() - 2);
+      if (count == 0 || line.len() == 0 || line.substr(0, 0) == "#") continue;
       count = $sscanf(line, "%s %f %s", name, value, extra);
       if (count != 2) $fatal(1, "leabit_analog: cannot read '%s' in %s", line, path);
       if (name == "c1p_pf")    begin index =  0; c1p = value; end
