@@ -5,7 +5,7 @@ CORNER ?= typical
 RTL := rtl/leabit_ctrl.sv rtl/leabit_cosim.sv
 COSIM := build/rtl/leabit_cosim.vvp
 
-.PHONY: all rtl layout extract plots convert wake sleep gain gain_skew ota bias phasegen subadc ron unit test clean
+.PHONY: all rtl layout extract plots convert wake sleep gain gain_skew ota bias phasegen subadc ron model ramp unit test clean
 
 all: rtl
 
@@ -41,10 +41,26 @@ plots: $(LAYOUT)
 	done
 
 # Run one bench at one corner, then list the codes of a burst or wake run
-convert wake sleep gain gain_skew ota bias phasegen subadc ron: rtl
+convert wake sleep gain gain_skew ota bias phasegen subadc ron model: rtl
 	@status=0; \
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 || status=$$?; \
 	grep -hs '^level' build/signoff/leabit.sim.$@/spec/$@/$(CORNER)/post.log; \
+	exit $$status
+
+# Model ramp at one corner, every code's DNL and INL
+# The ramp bench lives in a configuration under build/, so that CI never runs
+# it. It takes the corner's block parameters as the model bench does and
+# leaves linearity.txt in its run folder.
+RAMP_CONFIG := build/ramp/ramp.toml
+RAMP_CELLS := "ota", "caparray", "subadc", "bias", "capswitch", "phasegen", "sg13g2_buf_1", "sg13g2_buf_4"
+
+ramp:
+	@mkdir -p $(dir $(RAMP_CONFIG))
+	@printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "ramp"\ncommand = "tclsh model/bench.tcl -ramp"\ncell = [%s]\n' '$(RAMP_CELLS)' > $(RAMP_CONFIG)
+	@status=0; \
+	signoff sim $(RAMP_CONFIG) ramp --corner $(CORNER) --samples 0 || status=$$?; \
+	grep -hs '^[a-z_]* = ' build/signoff/ramp.sim.ramp/spec/ramp/$(CORNER)/command.log | grep -v '_pf\|_db_\|tau\|_ns\|_mv'; \
+	echo "ramp: every code in build/signoff/ramp.sim.ramp/spec/ramp/$(CORNER)/linearity.txt"; \
 	exit $$status
 
 # Project tests

@@ -107,34 +107,48 @@ module leabit_analog (
     $display("leabit_analog: parameters from %s", path);
   endtask
 
-  // Input error of an OTA for a differential output
-  // The inverse gain is interpolated linearly in the output between 0 V and +-0.4 V
-  // and integrated, so that the error follows the incremental gain of the block run.
-  function automatic real ota_error(input real vout, input real db_0, input real db_pos,
-                                    input real db_neg);
-    real inv_0, inv_end, swing, linear;
+  // Inverse incremental gain of an OTA at a differential output
+  // It is interpolated linearly in the output between the block run's gains at 0 V
+  // and at +-0.4 V, and held beyond 0.4 V.
+  function automatic real inverse_gain(input real vout, input bit second);
+    real inv_0, inv_end, swing;
     if (!finite_gain) return 0.0;
-    inv_0 = 10.0 ** (-db_0 / 20.0);
-    inv_end = 10.0 ** (-(vout >= 0.0 ? db_pos : db_neg) / 20.0);
+    inv_0 = 10.0 ** (-(second ? a2_db_0 : a1_db_0) / 20.0);
+    if (vout >= 0.0) inv_end = 10.0 ** (-(second ? a2_db_pos : a1_db_pos) / 20.0);
+    else             inv_end = 10.0 ** (-(second ? a2_db_neg : a1_db_neg) / 20.0);
     swing = vout >= 0.0 ? vout : -vout;
-    linear = swing < 0.4 ? swing : 0.4;
-    return (vout >= 0.0 ? 1.0 : -1.0) * (inv_0 * linear + (inv_end - inv_0) * linear * linear / 0.8
-                                         + inv_end * (swing - linear));
+    return swing < 0.4 ? inv_0 + (inv_end - inv_0) * swing / 0.4 : inv_end;
   endfunction
 
-  // Output of a flipped stage from its charge, one side at a time
-  // Each side holds the charge q on its top plates; cf is its feedback capacitance and
-  // ctotal everything on its summing node. The summing nodes sit at -+e/2 for an
-  // OTA input error e, so the output is found by a few fixed-point steps.
-  function automatic real flip(input real qp, input real cfp, input real ctp,
-                               input real qn, input real cfn, input real ctn,
+  // Differential input that an OTA needs for its output
+  // This is the integral of the inverse gain from 0 V to the output.
+  function automatic real ota_error(input real vout, input bit second);
+    real inv_0, inv_end, swing, inner;
+    inv_0 = inverse_gain(0.0, second);
+    inv_end = inverse_gain(vout >= 0.0 ? 0.4 : -0.4, second);
+    swing = vout >= 0.0 ? vout : -vout;
+    inner = swing < 0.4 ? swing : 0.4;
+    return (vout >= 0.0 ? 1.0 : -1.0) *
+           (inv_0 * inner + (inv_end - inv_0) * inner * inner / 0.8 + inv_end * (swing - inner));
+  endfunction
+
+  // Output of a flipped stage from the charge on each side
+  // q is the charge that the sampled input and the DAC leave on a side's top plates
+  // over its feedback capacitance cf, and ctotal is all the capacitance on its
+  // summing node. The summing nodes sit at -e/2 and +e/2 for an OTA input error e.
+  // Newton steps solve for the output, since e depends on it.
+  function automatic real flip(input real qp, input real cfp, input real ctotal_p,
+                               input real qn, input real cfn, input real ctotal_n,
                                input bit second);
-    real vout, error;
-    vout = qp / cfp - qn / cfn;
-    repeat (4) begin
-      error = second ? ota_error(vout, a2_db_0, a2_db_pos, a2_db_neg)
-                     : ota_error(vout, a1_db_0, a1_db_pos, a1_db_neg);
-      vout = (qp - ctp * error / 2.0) / cfp - (qn + ctn * error / 2.0) / cfn;
+    real ideal, load, vout, step;
+    ideal = qp / cfp - qn / cfn;
+    load = (ctotal_p / cfp + ctotal_n / cfn) / 2.0;
+    vout = ideal;
+    for (int i = 0; i < 30; i++) begin
+      step = (vout + load * ota_error(vout, second) - ideal) /
+             (1.0 + load * inverse_gain(vout, second));
+      vout = vout - step;
+      if (step < 1.0e-12 && step > -1.0e-12) break;
     end
     return vout;
   endfunction

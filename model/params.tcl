@@ -3,42 +3,22 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model spice.tcl]
 
-set clock_ns [expr {1000.0 / 30.0}]
-
-# Check the run environment
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "params: $name is not set"
-        exit 1
-    }
-}
-set dir $env(SIGNOFF_DIR)
-set output [file join $dir leabit.params]
-if {[llength $argv] == 2 && [lindex $argv 0] eq "-out"} {
-    set output [lindex $argv 1]
-} elseif {[llength $argv] != 0} {
-    puts stderr "usage: tclsh model/params.tcl ?-out FILE?"
-    exit 1
+namespace eval params {
+    variable clock_ns [expr {1000.0 / 30.0}]
 }
 
-if {[catch {
-    # Run the block benches at this corner
-    set ota [spice::figures [spice::run ota tb/ota.sp $dir]]
-    set subadc [spice::figures [spice::run subadc tb/subadc.sp $dir]]
-    set phasegen [spice::figures [spice::run phasegen tb/phasegen.sp $dir]]
-    set caps [spice::figures [spice::run caps model/caps.sp $dir]]
-    set noise_log [spice::run noise model/noise.sp $dir]
+# Stage parameters from the logs of the five runs
+# Returns the parameters and the noise shares, each a dict.
+proc params::from_logs {ota_log subadc_log phasegen_log caps_log noise_log} {
+    variable clock_ns
+    set ota [spice::figures $ota_log]
+    set subadc [spice::figures $subadc_log]
+    set phasegen [spice::figures $phasegen_log]
+    set caps [spice::figures $caps_log]
     set noise [spice::figures $noise_log]
-
-    # Split the OTA figures after OTA1's last line
-    lassign [spice::split_at $ota ugb_mhz] ota1 ota2
-    set gains1 [spice::values $ota1 a0_db 3]
-    set gains2 [spice::values $ota2 a0_db 3]
-    set fc1 [spice::values $ota1 fc_mhz 1]
-    set fc2 [spice::values $ota2 fc_mhz 1]
-
-    # Collect the parameters
     set params [dict create]
+
+    # Read the capacitors, and the rest of each summing node
     foreach cap {c1p c2p c3p c4p c1n c2n c3n c4n} {
         dict set params ${cap}_pf [spice::values $caps ${cap}_pf 1]
     }
@@ -48,17 +28,23 @@ if {[catch {
         dict set params ${node}_pf [expr {[spice::values $caps ${sum}_pf 1]
                                           - [dict get $params ${one}_pf] - [dict get $params ${two}_pf]}]
     }
-    foreach ota {1 2} gains [list $gains1 $gains2] fc [list $fc1 $fc2] {
-        lassign $gains zero positive negative
-        dict set params a${ota}_db_0 $zero
-        dict set params a${ota}_db_pos $positive
-        dict set params a${ota}_db_neg $negative
-        dict set params tau${ota}_ns [expr {1000.0 / (2.0 * acos(-1.0) * $fc)}]
+
+    # Take each OTA's gains and loop crossover
+    # The ota bench prints OTA1's figures down to its ugb_mhz, then OTA2's, and the
+    # gains in the order 0 V, +0.4 V and -0.4 V of output.
+    lassign [spice::split_at $ota ugb_mhz] ota1 ota2
+    foreach number {1 2} figures [list $ota1 $ota2] {
+        lassign [spice::values $figures a0_db 3] zero positive negative
+        dict set params a${number}_db_0 $zero
+        dict set params a${number}_db_pos $positive
+        dict set params a${number}_db_neg $negative
+        set fc [spice::values $figures fc_mhz 1]
+        dict set params tau${number}_ns [expr {1000.0 / (2.0 * acos(-1.0) * $fc)}]
     }
 
-    # Time to settle: a phase lasts a clock less the largest gap, and its early
-    # phase opens the sampling plate before the phase ends. The strobe fires at
-    # the falling clock edge.
+    # Take the settling time and the strobe instant from the phase edges
+    # A phase lasts a clock less the largest gap, and its early phase opens the
+    # sampled plate before the phase ends. The strobe fires at the falling edge.
     set gap [spice::values $phasegen gap_max_ns 1]
     set early [spice::values $phasegen early_ns 1]
     dict set params settle_ns [expr {$clock_ns - $gap - $early}]
@@ -70,14 +56,14 @@ if {[catch {
     # Take the sampled noise and check who adds to it
     set total [spice::values $noise onoise_total 1]
     set shares [spice::noise_shares $noise_log]
-    foreach {group share} $shares {
+    dict for {group share} $shares {
         if {!($share > 0.0)} {
             error "the $group add no noise to the sampled voltage"
         }
     }
-    set leaves [dict get $shares "every device"]
-    if {abs($leaves / $total - 1.0) > 0.05} {
-        error "the noise of each device sums to $leaves V, not the total $total V"
+    set terms [dict get $shares "every device"]
+    if {abs($terms / $total - 1.0) > 0.05} {
+        error "the noise terms add up to $terms V, not to the total of $total V"
     }
     dict set params ktc_uv [expr {$total * 1e6}]
 
@@ -87,6 +73,34 @@ if {[catch {
             error "parameter $name is not positive: [dict get $params $name]"
         }
     }
+    return [list $params $shares]
+}
+
+# Run the blocks at the corner and write the parameter file
+proc params::main {argv} {
+    global env
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    set dir $env(SIGNOFF_DIR)
+    set output [file join $dir leabit.params]
+    if {[llength $argv] == 2 && [lindex $argv 0] eq "-out"} {
+        set output [lindex $argv 1]
+    } elseif {[llength $argv] != 0} {
+        error "usage: tclsh model/params.tcl ?-out FILE?"
+    }
+
+    # Run the block benches and the stage decks
+    set logs {}
+    foreach {name source} {
+        ota tb/ota.sp  subadc tb/subadc.sp  phasegen tb/phasegen.sp
+        caps model/caps.sp  noise model/noise.sp
+    } {
+        lappend logs [spice::run $name $source $dir]
+    }
+    lassign [from_logs {*}$logs] params shares
 
     # Write the parameter file
     set file [open $output w]
@@ -100,13 +114,17 @@ if {[catch {
     dict for {name value} $params {
         puts [format "%s = %.6g" $name $value]
     }
-    foreach {group share} $shares {
+    dict for {group share} $shares {
         if {$group ne "every device"} {
             puts [format "noise_%s_uv = %.4g" [string map {" " _} $group] [expr {$share * 1e6}]]
         }
     }
     puts "params: wrote $output"
-} message]} {
-    puts stderr "params: $message"
-    exit 1
+}
+
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {params::main $argv} message]} {
+        puts stderr "params: $message"
+        exit 1
+    }
 }

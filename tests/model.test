@@ -9,6 +9,15 @@ set work [file join $root build tests model]
 file mkdir $work
 source [file join $root model measure.tcl]
 source [file join $root model spice.tcl]
+source [file join $root model params.tcl]
+
+proc read_case {name} {
+    global cases
+    set file [open [file join $cases $name] r]
+    set text [read $file]
+    close $file
+    return $text
+}
 
 proc run_model {name args} {
     global root work
@@ -170,6 +179,35 @@ test model-noise-shares {device totals are left out and repeated terms both coun
 test model-noise-none {a log without noise terms fails} -body {
     spice::noise_shares "onoise_spectrum = 1e-9"
 } -returnCodes error -match glob -result {*no noise contributions*}
+
+# Parameters from block logs
+test model-params-logs {each parameter from hand-written logs of the five runs} -body {
+    lassign [params::from_logs [read_case model_ota.log] [read_case model_subadc.log] \
+        [read_case model_phasegen.log] [read_case model_caps.log] [read_case model_noise.log]] params
+    set values {}
+    foreach name {c2p_pf c3n_pf cx1p_pf cx1n_pf cx2p_pf cx2n_pf a1_db_0 a1_db_pos a1_db_neg
+                  a2_db_0 a2_db_pos a2_db_neg tau1_ns tau2_ns settle_ns strobe_ns thr_hi_mv thr_lo_mv ktc_uv} {
+        lappend values $name [format %.4f [dict get $params $name]]
+    }
+    set values
+} -result {c2p_pf 0.5200 c3n_pf 0.4900 cx1p_pf 0.3500 cx1n_pf 0.3600 cx2p_pf 0.7000 cx2n_pf 0.6900 a1_db_0 80.0000 a1_db_pos 77.0000 a1_db_neg 76.0000 a2_db_0 79.0000 a2_db_pos 75.0000 a2_db_neg 74.0000 tau1_ns 3.1831 tau2_ns 1.5915 settle_ns 30.2333 strobe_ns 14.1667 thr_hi_mv 101.0000 thr_lo_mv -98.0000 ktc_uv 50.0000}
+
+test model-params-swing {an OTA whose output missed -0.4 V fails} -body {
+    params::from_logs [read_case model_ota_swing.log] [read_case model_subadc.log] \
+        [read_case model_phasegen.log] [read_case model_caps.log] [read_case model_noise.log]
+} -returnCodes error -match glob -result {*expected 3 of a0_db, found 2*}
+
+test model-params-silent-switches {a noise run in which the switches add nothing fails} -body {
+    set noise "onoise_total = 3.0e-05\nonoise_total_rinp_thermal = 2.0e-05\nonoise_total_n.xbias.xr0.nr1_body thermal noise = 2.0e-05"
+    params::from_logs [read_case model_ota.log] [read_case model_subadc.log] \
+        [read_case model_phasegen.log] [read_case model_caps.log] $noise
+} -returnCodes error -match glob -result {*switches add no noise*}
+
+test model-params-noise-sum {noise terms that miss the total by over 5 % fail} -body {
+    set noise "onoise_total = 9.0e-05\nonoise_total_n.xres.xsw.xin1pn.nsg13_lv_nmos_idid = 3.0e-05\nonoise_total_n.xbias.xr0.nr1_body thermal noise = 2.0e-05"
+    params::from_logs [read_case model_ota.log] [read_case model_subadc.log] \
+        [read_case model_phasegen.log] [read_case model_caps.log] $noise
+} -returnCodes error -match glob -result {*not to the total*}
 
 # Parameter files
 test model-params-good {a good parameter file is read} -body {
