@@ -87,22 +87,33 @@ if {[catch {exec tclsh [file join $root scripts codes.tcl] \
 puts $output
 
 # Run the model on the same levels with this corner's block parameters
-set model_dir [file join $dir model]
-file mkdir $model_dir
+set params [file join $dir leabit.params]
 puts "convert: model parameters at $env(SIGNOFF_CORNER)"
 flush stdout
-if {[catch {exec tclsh [file join $root model params.tcl] $model_dir 2>@ stderr} output]} {
+if {[catch {exec tclsh [file join $root model params.tcl] -out $params 2>@ stderr} output]} {
     fail "model parameters: $output"
 }
-puts $output
-set params [file join $model_dir params.txt]
-if {[catch {exec tclsh [file join $root model run.tcl] -params $params \
-        -dir $model_dir -levels {*}$levels 2>@ stderr} output]} {
+if {[catch {exec tclsh [file join $root model run.tcl] -levels {*}$levels \
+        -params $params -dir $dir 2>@ stderr} output]} {
     fail "model run: $output"
 }
-puts $output
+
+# Keep the model's codes in the order of the levels
+set model_codes [file join $dir model_codes.txt]
+set handle [open $model_codes w]
+set count 0
+foreach line [split $output "\n"] {
+    if {[regexp {^run: (\S+) mV gives code (\d+)$} $line -> level code]} {
+        puts $handle "$level $code"
+        incr count
+    }
+}
+close $handle
+if {$count != [llength $levels]} {
+    fail "the model gave $count codes for [llength $levels] levels"
+}
 if {[catch {exec tclsh [file join $root scripts agree.tcl] \
-        [file join $dir codes.txt] [file join $model_dir levels.txt]} output]} {
+        [file join $dir codes.txt] $model_codes} output]} {
     fail $output
 }
 puts $output
