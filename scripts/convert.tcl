@@ -93,8 +93,11 @@ flush stdout
 if {[catch {exec tclsh [file join $root model params.tcl] -out $params 2>@ stderr} output]} {
     fail "model parameters: $output"
 }
+# The model writes its own codes.txt, so it runs in a folder of its own.
+set model_dir [file join $dir model]
+file mkdir $model_dir
 if {[catch {exec tclsh [file join $root model run.tcl] -levels {*}$levels \
-        -params $params -dir $dir 2>@ stderr} output]} {
+        -params $params -dir $model_dir 2>@ stderr} output]} {
     fail "model run: $output"
 }
 

@@ -1,0 +1,94 @@
+# Leabit datasheet
+
+Leabit is a 10-bit cyclic ADC hard macro for IHP SG13G2. It converts one
+channel (I or Q) of a duty-cycled burst receiver at 937.5 kS/s from a 30 MHz
+clock, 32 clocks a conversion. Each residue cycle resolves 1.5 bits in a stage
+that uses capacitor error averaging: OTA1 amplifies the residue twice, with C1
+and then C2 as its feedback capacitor, and OTA2 averages the two results on C3
+and C4, so a capacitor mismatch cancels to first order. Both OTAs are
+autozeroed. The macro wakes from power-down and delivers its first code within
+1.17 us, and it draws about a microampere between packets. No figure is
+trimmed.
+
+The macro is built from 1.2 V sg13_lv transistors, cap_cmim capacitors and
+rppd resistors. The two OTAs and the common-centroid capacitor array are drawn
+in Magic; the sub-ADC, the phase generator, the bias and the switches are
+schematics with junction areas and estimated wire loads. The controller is
+synthesisable SystemVerilog (`rtl/leabit_ctrl.sv`).
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Analog supply `vdd` | 1.14 | 1.2 | 1.26 | V |
+| Logic supply `dvdd` | 1.14 | 1.2 | 1.26 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Clock | | 30 | | MHz |
+| Conversion rate | | 937.5 | | kS/s |
+| Full scale, differential | | 0.8 | | V peak-to-peak |
+| Input common mode | | 0.6 | | V |
+| `vrefp`, `vrefn`, `vcm` | | 0.8, 0.4, 0.6 | | V |
+| Reference and input source impedance | | | 50 (references), 100 (input, each side) | ohm |
+
+One LSB is 0.8 V/1024 = 781.25 uV. The ideal code of a differential input vin
+is vin/LSB + 511.5, and an input beyond full scale saturates at code 0 or 1023.
+
+## Ports
+
+The analog macro is the subcircuit `leabit` in `cells/leabit.sp`. The
+controller drives it through kit buffer cells (`sg13g2_buf_4`) on `dvdd`.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `vdd vss` | supply | analog supply and ground |
+| `vinp vinn` | in | differential input |
+| `vrefp vrefn vcm` | in | references, each from 50 ohm or less |
+| `clk` | in | 30 MHz clock, gated inside by `pd` |
+| `pd` | in | analog power-down (`pd_a` of the controller) |
+| `trk s a h cmp_en` | in | phase requests of the controller |
+| `dacp dacn` | in | registered DAC select of d(k) |
+| `init initb` | in | CMFB preset during the wake count |
+| `dh dl` | out | sub-ADC latches: x above +1/4, x above -1/4 |
+
+| Controller port | Direction | Meaning |
+|---|---|---|
+| `clk rst_n pd` | in | clock, reset (active low), power-down request (asynchronous) |
+| `dh dl` | in | sub-ADC latches |
+| `pd_a` | out | analog power-down, set at once by `pd` or reset and released on the clock |
+| `trk s a h cmp_en` | out | phase requests |
+| `dacp dacn` | out | DAC select |
+| `cmfb_init` | out | CMFB preset |
+| `data[9:0] valid` | out | code and its one-clock strobe |
+
+## Timing
+
+A conversion runs nine residue cycles of three clocks each, followed by six
+clocks of tracking. Clock n counts 0 to 31 within the frame and k runs 1 to 9.
+
+| n | Phase | What happens |
+|---|---|---|
+| 27 to 31, 0 | track | C1 and C2 sample the input while OTA1 is in reset. The sub-ADC decides d(1) at the falling edge of n = 0. |
+| 3k - 2 | A(k) | C1 is the feedback capacitor and C2 takes the DAC level. C3 samples o1. |
+| 3k - 1 | H(k) | C2 is the feedback capacitor and C1 takes the DAC level. C4 samples o1, and the sub-ADC decides d(k + 1). |
+| 3k, k < 9 | S(k + 1) | C3 and C4 in parallel are the feedback of OTA2. C1 and C2 sample o2 while OTA1 is in reset. |
+
+The input is sampled at the end of n = 0, and its code appears on `data` with a
+one-clock `valid` at n = 28, 28 clocks (0.93 us) later. The controller
+accumulates acc = 2 acc + d(k) over ten decisions and puts out
+clamp(floor((acc + 1)/2) + 511, 0, 1023).
+
+After `pd` falls the controller needs up to three clocks to synchronise it,
+then tracks for W = 4 clocks while the bias settles and the CMFB is preset, and
+then converts. The first code arrives 35 to 36 clocks after the release, which
+is 1.166 us when `pd` falls just after a rising clock edge. A rising `pd` sets
+the synchroniser at once and aborts a conversion in progress, so the macro
+powers down even when the clock stops with the request.
+
+## References
+
+The macro draws a mean of about 2.5 uA from `vrefp` and returns it into
+`vrefn` while converting: about 2 uA of DC current in the sub-ADC's threshold
+ladder and the rest the DAC's charge. Through 50 ohm that moves each reference
+by about 0.13 mV, 0.06 % of full scale. In power-down the ladder is off. Decouple
+the reference pins off the macro, because it holds no reference decoupling of
+its own.
