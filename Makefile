@@ -5,7 +5,7 @@ CORNER ?= typical
 RTL := rtl/leabit_ctrl.sv rtl/leabit_cosim.sv
 COSIM := build/rtl/leabit_cosim.vvp
 
-.PHONY: all rtl layout extract plots convert wake sleep gain gain_skew ota bias phasegen subadc ron unit test clean
+.PHONY: all rtl layout extract plots seeds convert wake sleep gain gain_skew ota bias phasegen subadc ron unit test clean
 
 all: rtl
 
@@ -45,6 +45,24 @@ convert wake sleep gain gain_skew ota bias phasegen subadc ron: rtl
 	@status=0; \
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 || status=$$?; \
 	grep -hs '^level' build/signoff/leabit.sim.$@/spec/$@/$(CORNER)/post.log; \
+	exit $$status
+
+# Burst on five mismatch seeds at typical
+# signoff numbers the samples 1 to 5 and seeds each with its number, and runs the
+# nominal corner as well. Each burst takes about 16 CPU-minutes.
+SEEDS := 5
+
+seeds: rtl
+	@mkdir -p build
+	@status=0; \
+	/usr/bin/time -f "seeds: %U s user, %S s system, %e s wall" -o build/seeds.time \
+	    signoff sim $(CONFIG) convert --corner typical --samples $(SEEDS) --out build/seeds || status=$$?; \
+	for run in build/seeds/spec/convert/typical*; do \
+	    echo "$$(basename $$run):"; \
+	    grep -hs -e '^level' -e '^err_lsb' $$run/post.log; \
+	    grep -hs -e '^p_mw' -e '^Total analysis time' -e 'rror' $$run/run.log; \
+	done; \
+	cat build/seeds.time; \
 	exit $$status
 
 # Project tests
