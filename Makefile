@@ -5,7 +5,7 @@ CORNER ?= typical
 RTL := rtl/leabit_ctrl.sv rtl/leabit_cosim.sv
 COSIM := build/rtl/leabit_cosim.vvp
 
-.PHONY: all rtl layout extract plots seeds convert wake sleep gain gain_skew ota bias phasegen subadc ron unit test clean
+.PHONY: all rtl layout extract plots layout_plots circuit_plots model_plots seeds convert wake sleep gain gain_skew ota bias phasegen subadc ron unit test clean
 
 all: rtl
 
@@ -34,11 +34,36 @@ build/extracted/ota.merged.spice: build/layout/ota.gds scripts/merge_fingers.tcl
 	signoff extract signoff/ota.toml ota
 	tclsh scripts/merge_fingers.tcl build/extracted/ota.spice $@
 
-# Layout plots for the documents
-plots: $(LAYOUT)
+# Plots for the datasheet
+# Each plot names the commit of its run, with -dirty for uncommitted changes.
+RUN := commit $(shell git describe --always --dirty)
+PLOTS := build/plots
+OTA_AC := $(PLOTS)/ota_ac/spec/plot_ota_ac
+GAIN_RUNS := $(PLOTS)/gain/spec
+MODEL_RUN ?= build/model
+
+plots: layout_plots circuit_plots model_plots
+
+layout_plots: $(LAYOUT)
 	for cell in ota caparray; do \
 	    QT_QPA_PLATFORM=offscreen klayout -zz -rd cell=$$cell -r scripts/plot_layout.py || exit 1; \
 	done
+
+circuit_plots: rtl build/extracted/ota.merged.spice
+	signoff sim scripts/plots.toml plot_ota_ac --corner typical,slow_cold,fast_hot --out $(PLOTS)/ota_ac
+	tclsh scripts/plot_curves.tcl -run "signoff sim scripts/plots.toml plot_ota_ac, $(RUN)" \
+	    ota-ac doc/ota-gain-phase.png typical=$(OTA_AC)/typical/ota_ac.txt \
+	    slow_cold=$(OTA_AC)/slow_cold/ota_ac.txt fast_hot=$(OTA_AC)/fast_hot/ota_ac.txt
+	signoff sim scripts/plots.toml plot_gain plot_gain_skew --corner typical --out $(PLOTS)/gain
+	tclsh scripts/plot_curves.tcl -run "signoff sim scripts/plots.toml plot_gain plot_gain_skew, $(RUN)" \
+	    gain-skew doc/gain-skew.png $(GAIN_RUNS)/plot_gain/typical/run.log $(GAIN_RUNS)/plot_gain_skew/typical/run.log
+
+# Model curves from the files of a model run in MODEL_RUN
+model_plots:
+	tclsh scripts/plot_curves.tcl -run "model run in $(MODEL_RUN), $(RUN)" \
+	    spectrum doc/model-spectrum.png $(MODEL_RUN)/spectrum.txt
+	tclsh scripts/plot_curves.tcl -run "model run in $(MODEL_RUN), $(RUN)" \
+	    linearity doc/model-linearity.png $(MODEL_RUN)/linearity.txt
 
 # Run one bench at one corner, then list the codes of a burst or wake run
 convert wake sleep gain gain_skew ota bias phasegen subadc ron: rtl

@@ -1,0 +1,3 @@
+# Datasheet
+
+Text without the marker lines.
