@@ -51,11 +51,11 @@ layout_plots: $(LAYOUT)
 
 circuit_plots: rtl build/extracted/ota.merged.spice
 	signoff sim scripts/plots.toml plot_ota_ac --corner typical,slow_cold,fast_hot --out $(PLOTS)/ota_ac
-	tclsh scripts/plot_curves.tcl -run "signoff sim scripts/plots.toml plot_ota_ac, $(RUN)" \
+	tclsh scripts/plot_curves.tcl -run "signoff sim of plot_ota_ac, $(RUN)" \
 	    ota-ac doc/ota-gain-phase.png typical=$(OTA_AC)/typical/ota_ac.txt \
 	    slow_cold=$(OTA_AC)/slow_cold/ota_ac.txt fast_hot=$(OTA_AC)/fast_hot/ota_ac.txt
 	signoff sim scripts/plots.toml plot_gain plot_gain_skew --corner typical --out $(PLOTS)/gain
-	tclsh scripts/plot_curves.tcl -run "signoff sim scripts/plots.toml plot_gain plot_gain_skew, $(RUN)" \
+	tclsh scripts/plot_curves.tcl -run "signoff sim of plot_gain and plot_gain_skew, $(RUN)" \
 	    gain-skew doc/gain-skew.png $(GAIN_RUNS)/plot_gain/typical/run.log $(GAIN_RUNS)/plot_gain_skew/typical/run.log
 
 # Model curves from the files of a model run in MODEL_RUN

@@ -168,14 +168,17 @@ proc plot_gain_skew {work png run inputs} {
 
     set data [file join $work gain_skew.dat]
     write_file $data "\"C2 as drawn\" $plain_err $plain_a\n\"C2 2 % large\" $skew_err $skew_a\n"
-    set script [gnuplot_head $png 560 400]
+    set script [gnuplot_head $png 640 400]
     append script "set title [quote "Interstage gain error at typical, extracted OTA and array\n$run"] font ',11'\n"
     append script "set style data histogram\nset style histogram clustered gap 1\n"
     append script "set style fill solid 0.8 border -1\nset boxwidth 0.9\n"
     append script "set ylabel 'gain error (%)'\nset yrange \[0:*\]\nset grid ytics\nset key top left\n"
     append script "set arrow from graph 0, first 0.25 to graph 1, first 0.25 nohead dashtype 2 linecolor rgb '#c00000'\n"
     append script "set label 'limit of the averaged error, 0.25 %' at graph 0.02, first 0.25 offset 0,0.7 textcolor rgb '#c00000'\n"
-    append script "plot [quote $data] using 2:xtic(1) linestyle 1 title 'averaged, |G/2 - 1|', '' using 3 linestyle 2 title 'phase A alone'\n"
+    # Put each value over its bar, a sixth of a cluster off its centre
+    append script "plot [quote $data] using 2:xtic(1) linestyle 1 title 'averaged, |G/2 - 1|', '' using 3 linestyle 2 title 'phase A alone', \\\n"
+    append script "    '' using (\$0 - 1.0/6):2:(sprintf('%.3g %%', \$2)) with labels offset 0,0.7 notitle, \\\n"
+    append script "    '' using (\$0 + 1.0/6):3:(sprintf('%.3g %%', \$3)) with labels offset 0,0.7 notitle\n"
     return $script
 }
 
