@@ -183,18 +183,31 @@ proc plot_gain_skew {work png run inputs} {
 }
 
 # Model output spectrum
+# The DC bin is left out, because the mid-scale code puts it near full scale.
+# Bins that the model wrote at -300 dBFS for no power stay under the floor.
 proc plot_spectrum {work png run inputs} {
     if {[llength $inputs] != 1} {
         fail "spectrum needs one file of frequency_hz level_dbfs"
     }
-    set rows [read_columns [lindex $inputs 0] {frequency_hz level_dbfs}]
+    set rows {}
+    foreach row [read_columns [lindex $inputs 0] {frequency_hz level_dbfs}] {
+        if {[lindex $row 0] > 0} {
+            lappend rows $row
+        }
+    }
+    if {[llength $rows] < 2} {
+        fail "[lindex $inputs 0] holds [llength $rows] bins above DC, too few to plot"
+    }
     set peak [lindex $rows 0]
+    set lowest [lindex $rows 0 1]
     foreach row $rows {
         if {[lindex $row 1] > [lindex $peak 1]} {
             set peak $row
         }
+        set lowest [expr {min($lowest, [lindex $row 1])}]
     }
-    progress [format "spectrum: %d points, peak %.2f dBFS at %.6g Hz" \
+    set floor [expr {20 * floor(max($lowest, -200) / 20.0)}]
+    progress [format "spectrum: %d bins above DC, peak %.2f dBFS at %.6g Hz" \
         [llength $rows] [lindex $peak 1] [lindex $peak 0]]
 
     set data [file join $work spectrum.dat]
@@ -207,7 +220,7 @@ proc plot_spectrum {work png run inputs} {
     set script [gnuplot_head $png 640 400]
     append script "set title [quote "Output spectrum, model\n$run"] font ',11'\n"
     append script "set xlabel 'frequency (kHz)'\nset ylabel 'level (dBFS)'\nset grid\n"
-    append script "set xrange \[0:*\]\nset yrange \[*:10\]\n"
+    append script "set xrange \[0:*\]\nset yrange \[$floor:10\]\n"
     append script "plot [quote $data] using 1:2 with lines linestyle 1 notitle\n"
     return $script
 }
