@@ -40,7 +40,9 @@ RUN := commit $(shell git describe --always --dirty)
 PLOTS := build/plots
 OTA_AC := $(PLOTS)/ota_ac/spec/plot_ota_ac
 GAIN_RUNS := $(PLOTS)/gain/spec
-MODEL_RUN ?= build/model
+MODEL_SPECTRUM ?= build/model/spectrum.txt
+MODEL_LINEARITY ?= build/model/linearity.txt
+MODEL_NAME ?= model run of $(RUN)
 
 plots: layout_plots circuit_plots model_plots
 
@@ -58,12 +60,13 @@ circuit_plots: rtl build/extracted/ota.merged.spice
 	tclsh scripts/plot_curves.tcl -run "signoff sim of plot_gain and plot_gain_skew, $(RUN)" \
 	    gain-skew doc/gain-skew.png $(GAIN_RUNS)/plot_gain/typical/run.log $(GAIN_RUNS)/plot_gain_skew/typical/run.log
 
-# Model curves from the files of a model run in MODEL_RUN
+# Model curves from the files of a model run
+# Name the run in MODEL_NAME when the files come from another commit.
 model_plots:
-	tclsh scripts/plot_curves.tcl -run "model run in $(MODEL_RUN), $(RUN)" \
-	    spectrum doc/model-spectrum.png $(MODEL_RUN)/spectrum.txt
-	tclsh scripts/plot_curves.tcl -run "model run in $(MODEL_RUN), $(RUN)" \
-	    linearity doc/model-linearity.png $(MODEL_RUN)/linearity.txt
+	tclsh scripts/plot_curves.tcl -run "$(MODEL_NAME)" \
+	    spectrum doc/model-spectrum.png $(MODEL_SPECTRUM)
+	tclsh scripts/plot_curves.tcl -run "$(MODEL_NAME)" \
+	    linearity doc/model-linearity.png $(MODEL_LINEARITY)
 
 # Run one bench at one corner, then list the codes of a burst or wake run
 convert wake sleep gain gain_skew ota bias phasegen subadc ron: rtl
