@@ -5,7 +5,7 @@ CORNER ?= typical
 RTL := rtl/leabit_ctrl.sv rtl/leabit_cosim.sv
 COSIM := build/rtl/leabit_cosim.vvp
 
-.PHONY: all rtl layout extract plots layout_plots circuit_plots model_plots seeds convert wake sleep gain gain_skew ota bias phasegen subadc ron unit test clean
+.PHONY: all rtl layout extract plots layout_plots circuit_plots model_plots seeds convert wake sleep gain gain_skew ota bias phasegen subadc ron model ramp logic flow unit test clean
 
 all: rtl
 
@@ -40,9 +40,9 @@ RUN := commit $(shell git describe --always --dirty)
 PLOTS := build/plots
 OTA_AC := $(PLOTS)/ota_ac/spec/plot_ota_ac
 GAIN_RUNS := $(PLOTS)/gain/spec
-MODEL_SPECTRUM ?= build/model/spectrum.txt
-MODEL_LINEARITY ?= build/model/linearity.txt
-MODEL_NAME ?= model run of $(RUN)
+MODEL_SPECTRUM ?= build/signoff/leabit.sim.model/spec/model/$(CORNER)/spectrum.txt
+MODEL_LINEARITY ?= build/signoff/ramp.sim.ramp/spec/ramp/$(CORNER)/linearity.txt
+MODEL_NAME ?= make model ramp at $(CORNER), $(RUN)
 
 plots: layout_plots circuit_plots model_plots
 
@@ -60,8 +60,8 @@ circuit_plots: rtl build/extracted/ota.merged.spice
 	tclsh scripts/plot_curves.tcl -run "signoff sim of plot_gain and plot_gain_skew, $(RUN)" \
 	    gain-skew doc/gain-skew.png $(GAIN_RUNS)/plot_gain/typical/run.log $(GAIN_RUNS)/plot_gain_skew/typical/run.log
 
-# Model curves from the files of a model run
-# Name the run in MODEL_NAME when the files come from another commit.
+# Model curves from the runs of make model and make ramp
+# Name the run in MODEL_NAME when the files come from elsewhere.
 model_plots:
 	tclsh scripts/plot_curves.tcl -run "$(MODEL_NAME)" \
 	    spectrum doc/model-spectrum.png $(MODEL_SPECTRUM)
@@ -69,15 +69,39 @@ model_plots:
 	    linearity doc/model-linearity.png $(MODEL_LINEARITY)
 
 # Run one bench at one corner, then list the codes of a burst or wake run
-convert wake sleep gain gain_skew ota bias phasegen subadc ron: rtl
+convert wake sleep gain gain_skew ota bias phasegen subadc ron model: rtl
 	@status=0; \
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 || status=$$?; \
 	grep -hs '^level' build/signoff/leabit.sim.$@/spec/$@/$(CORNER)/post.log; \
 	exit $$status
 
+# Logic bench around the model and reset test, in Icarus
+logic:
+	tclsh scripts/logic.tcl
+
+# Controller through the ORFS flow, timed at the slow and fast corners
+flow:
+	tclsh flow/run.tcl
+
+# Model ramp at one corner, every code's DNL and INL
+# The ramp bench lives in a configuration under build/, so that CI never runs
+# it. It takes the corner's block parameters as the model bench does and
+# leaves linearity.txt in its run folder.
+RAMP_CONFIG := build/ramp/ramp.toml
+RAMP_CELLS := "ota", "caparray", "subadc", "bias", "capswitch", "phasegen", "sg13g2_buf_1", "sg13g2_buf_4"
+
+ramp:
+	@mkdir -p $(dir $(RAMP_CONFIG))
+	@printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "ramp"\ncommand = "tclsh model/bench.tcl -ramp"\ncell = [%s]\n' '$(RAMP_CELLS)' > $(RAMP_CONFIG)
+	@status=0; \
+	signoff sim $(RAMP_CONFIG) ramp --corner $(CORNER) --samples 0 || status=$$?; \
+	grep -hs '^[a-z_]* = ' build/signoff/ramp.sim.ramp/spec/ramp/$(CORNER)/command.log | grep -v '_pf\|_db_\|tau\|_ns\|_mv'; \
+	echo "ramp: every code in build/signoff/ramp.sim.ramp/spec/ramp/$(CORNER)/linearity.txt"; \
+	exit $$status
+
 # Burst on five mismatch seeds at typical
 # signoff numbers the samples 1 to 5 and seeds each with its number, and runs the
-# nominal corner as well. Each burst takes about 16 CPU-minutes.
+# nominal corner as well. Each run takes about half an hour of one core.
 SEEDS := 5
 
 seeds: rtl
@@ -87,8 +111,8 @@ seeds: rtl
 	    signoff sim $(CONFIG) convert --corner typical --samples $(SEEDS) --out build/seeds || status=$$?; \
 	for run in build/seeds/spec/convert/typical*; do \
 	    echo "$$(basename $$run):"; \
-	    grep -hs -e '^level' -e '^err_lsb' $$run/post.log; \
-	    grep -hs -e '^p_mw' -e '^Total analysis time' -e 'rror' $$run/run.log; \
+	    grep -hs -e '^level' -e '^err_lsb' -e '^p_mw' -e '^agree' -e '^convert: ' $$run/command.log; \
+	    grep -hs -e '^Total analysis time' $$run/burst.log; \
 	done; \
 	cat build/seeds.time; \
 	exit $$status

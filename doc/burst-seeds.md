@@ -18,12 +18,20 @@ must run `make rtl layout extract` first. signoff runs the nominal typical
 corner and samples 1 to 5. Each sample loads the kit's mismatch libraries
 (`mos_tt_mismatch`, `res_typ_mismatch`, `cap_typ_mismatch`, `hbt_typ_mismatch`)
 with `.option seed=N`, where N is the sample's number, so the five draws are
-the same on every run. The runs are in `build/seeds/spec/convert/typical` and
-`typical_sample_1` to `typical_sample_5`, and their codes are checked by
-`scripts/codes.tcl` as in the `convert` bench.
+the same on every run. `--samples` takes 0 or at least 2. The runs are in
+`build/seeds/spec/convert/typical` and `typical_sample_1` to
+`typical_sample_5`.
 
-The run below was made on commit 880dcdd, whose circuits and benches are those
-of c58eb63.
+The run below was made on commit 880dcdd, whose cells are those of the current
+design. Three things have changed since then. The `convert` bench was a plain
+deck with `scripts/codes.tcl` as its post script, and it is now
+`scripts/convert.tcl`, which also runs the model on each run's own block
+parameters and prints `agree_lsb`, so every run takes a few minutes longer. The
+controller then tracked for 10 clocks after wake-up, where it now tracks for 4,
+which moves the burst 6 clocks earlier. ngspice then ran with trtol at 7
+beside the controller, and it now runs at 1, which took about 1.7 times the CPU
+time on the schematic burst (`doc/cpu-time.md`). The codes below were not
+rerun under these changes.
 
 ## Results
 
@@ -77,9 +85,7 @@ worktree, and the analysis time also varies with the draw.
 
 ## Exit status
 
-`make seeds` exited with status 1, although every burst finished. The
-`model_agreement` row also reads the `convert` bench, and it had no
-`agree_lsb` figure because the model's agreement is not built yet
-(`leabit:spec:model_agreement` in `signoff/pending`). signoff reports that row
-as not measured and ends the command with a failure, as it does for
-`make convert`.
+At commit 880dcdd `make seeds` exited with status 1, although every burst
+finished. The `model_agreement` row also reads the `convert` bench, and the
+bench printed no `agree_lsb` then, so signoff reported that row as not measured
+and ended the command with a failure. The current `convert` bench prints it.
