@@ -268,6 +268,7 @@ proc plot_linearity {work png run inputs} {
     return $script
 }
 
+# Start a script with its terminal, output and line styles
 proc gnuplot_head {png width height} {
     set script "set terminal pngcairo size $width,$height font 'sans,9' noenhanced\n"
     append script "set output [quote $png]\n"
