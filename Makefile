@@ -5,7 +5,7 @@ CORNER ?= typical
 RTL := rtl/leabit_ctrl.sv rtl/leabit_cosim.sv
 COSIM := build/rtl/leabit_cosim.vvp
 
-.PHONY: all rtl layout extract plots convert wake sleep gain gain_skew ota bias phasegen subadc ron model ramp logic flow unit test clean
+.PHONY: all rtl layout extract plots layout_plots circuit_plots model_plots seeds convert wake sleep gain gain_skew ota bias phasegen subadc ron model ramp logic flow unit test clean
 
 all: rtl
 
@@ -34,11 +34,39 @@ build/extracted/ota.merged.spice: build/layout/ota.gds scripts/merge_fingers.tcl
 	signoff extract signoff/ota.toml ota
 	tclsh scripts/merge_fingers.tcl build/extracted/ota.spice $@
 
-# Layout plots for the documents
-plots: $(LAYOUT)
+# Plots for the datasheet
+# Each plot names the commit of its run, with -dirty for uncommitted changes.
+RUN := commit $(shell git describe --always --dirty)
+PLOTS := build/plots
+OTA_AC := $(PLOTS)/ota_ac/spec/plot_ota_ac
+GAIN_RUNS := $(PLOTS)/gain/spec
+MODEL_SPECTRUM ?= build/signoff/leabit.sim.model/spec/model/$(CORNER)/spectrum.txt
+MODEL_LINEARITY ?= build/signoff/ramp.sim.ramp/spec/ramp/$(CORNER)/linearity.txt
+MODEL_NAME ?= make model ramp at $(CORNER), $(RUN)
+
+plots: layout_plots circuit_plots model_plots
+
+layout_plots: $(LAYOUT)
 	for cell in ota caparray; do \
 	    QT_QPA_PLATFORM=offscreen klayout -zz -rd cell=$$cell -r scripts/plot_layout.py || exit 1; \
 	done
+
+circuit_plots: rtl build/extracted/ota.merged.spice
+	signoff sim scripts/plots.toml plot_ota_ac --corner typical,slow_cold,fast_hot --out $(PLOTS)/ota_ac
+	tclsh scripts/plot_curves.tcl -run "signoff sim of plot_ota_ac, $(RUN)" \
+	    ota-ac doc/ota-gain-phase.png typical=$(OTA_AC)/typical/ota_ac.txt \
+	    slow_cold=$(OTA_AC)/slow_cold/ota_ac.txt fast_hot=$(OTA_AC)/fast_hot/ota_ac.txt
+	signoff sim scripts/plots.toml plot_gain plot_gain_skew --corner typical --out $(PLOTS)/gain
+	tclsh scripts/plot_curves.tcl -run "signoff sim of plot_gain and plot_gain_skew, $(RUN)" \
+	    gain-skew doc/gain-skew.png $(GAIN_RUNS)/plot_gain/typical/run.log $(GAIN_RUNS)/plot_gain_skew/typical/run.log
+
+# Model curves from the runs of make model and make ramp
+# Name the run in MODEL_NAME when the files come from elsewhere.
+model_plots:
+	tclsh scripts/plot_curves.tcl -run "$(MODEL_NAME)" \
+	    spectrum doc/model-spectrum.png $(MODEL_SPECTRUM)
+	tclsh scripts/plot_curves.tcl -run "$(MODEL_NAME)" \
+	    linearity doc/model-linearity.png $(MODEL_LINEARITY)
 
 # Run one bench at one corner, then list the codes of a burst or wake run
 convert wake sleep gain gain_skew ota bias phasegen subadc ron model: rtl
@@ -69,6 +97,24 @@ ramp:
 	signoff sim $(RAMP_CONFIG) ramp --corner $(CORNER) --samples 0 || status=$$?; \
 	grep -hs '^[a-z_]* = ' build/signoff/ramp.sim.ramp/spec/ramp/$(CORNER)/command.log | grep -v '_pf\|_db_\|tau\|_ns\|_mv'; \
 	echo "ramp: every code in build/signoff/ramp.sim.ramp/spec/ramp/$(CORNER)/linearity.txt"; \
+	exit $$status
+
+# Burst on five mismatch seeds at typical
+# signoff numbers the samples 1 to 5 and seeds each with its number, and runs the
+# nominal corner as well. Each run takes about half an hour of one core.
+SEEDS := 5
+
+seeds: rtl
+	@mkdir -p build
+	@status=0; \
+	/usr/bin/time -f "seeds: %U s user, %S s system, %e s wall" -o build/seeds.time \
+	    signoff sim $(CONFIG) convert --corner typical --samples $(SEEDS) --out build/seeds || status=$$?; \
+	for run in build/seeds/spec/convert/typical*; do \
+	    echo "$$(basename $$run):"; \
+	    grep -hs -e '^level' -e '^err_lsb' -e '^p_mw' -e '^agree' -e '^convert: ' $$run/command.log; \
+	    grep -hs -e '^Total analysis time' $$run/burst.log; \
+	done; \
+	cat build/seeds.time; \
 	exit $$status
 
 # Project tests
