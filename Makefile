@@ -72,7 +72,8 @@ model_plots:
 convert wake sleep gain gain_skew ota bias phasegen subadc ron model: rtl
 	@status=0; \
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 || status=$$?; \
-	grep -hs '^level' build/signoff/leabit.sim.$@/spec/$@/$(CORNER)/post.log; \
+	grep -hs -e '^level' -e '^agree ' build/signoff/leabit.sim.$@/spec/$@/$(CORNER)/post.log \
+	    build/signoff/leabit.sim.$@/spec/$@/$(CORNER)/command.log; \
 	exit $$status
 
 # Logic bench around the model and reset test, in Icarus
