@@ -69,7 +69,7 @@ model_plots:
 	    linearity doc/model-linearity.png $(MODEL_LINEARITY)
 
 # Run one bench at one corner, then list the codes of a burst or wake run
-convert wake sleep gain gain_skew ota bias phasegen subadc ron model: rtl
+convert wake sleep gain gain_skew ota bias phasegen subadc ron model: rtl $(LAYOUT) build/extracted/ota.merged.spice
 	@status=0; \
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 || status=$$?; \
 	grep -hs -e '^level' -e '^agree ' build/signoff/leabit.sim.$@/spec/$@/$(CORNER)/post.log \

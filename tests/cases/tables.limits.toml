@@ -49,7 +49,7 @@ about = "DC open-loop differential gain of each OTA"
 
 [[spec]]
 name = "sndr"
-figure = "sndr.sndr_db"
+figure = "model.sndr_db"
 min = 52
 unit = "dB"
 about = "Model SNDR"

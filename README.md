@@ -110,27 +110,32 @@ committed.
 
 You need the tools of this machine's image: ngspice 45 with its XSPICE
 `d_cosim` code model and `ivlng`, Icarus Verilog 13 (built with libvvp),
-tclsh 8.6 with tcllib, GNU make, Magic, Netgen, KLayout (for the plots), the
-IHP SG13G2 kit under `$PDK_ROOT`, and
-`signoff`, the project's sign-off command. Only a run of `signoff` whose last
-line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that
-everything that failed stands in `signoff/pending`.
+tclsh 8.6 with tcllib, GNU make, Magic, Netgen, KLayout, OpenROAD with Yosys
+and OpenROAD-flow-scripts under `$FLOW_HOME`, gnuplot with the pngcairo
+terminal (Debian's `gnuplot-nox`, which `.ci/run` installs when it is missing),
+the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+command. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed
+off. A last line of `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`.
 
 Two commands do all the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make convert` | Runs the burst of four conversions at the typical corner and prints each code with its error. Set `CORNER=slow_cold` or `CORNER=fast_hot` for another corner. |
-| `make test` | Builds the controller from source, runs the project's own tests, runs `signoff run` whole on every configuration in `signoff/`, prints `signoff/pending` and ends with a line `N passed, N failed`. This is what `.ci/run` calls. |
+| `make convert` | Draws and extracts the core, runs the burst of four conversions at the typical corner on the transistors, then the model on the same levels with that corner's block parameters, and prints each code with its error and the model's agreement. Set `CORNER=slow_cold` or `CORNER=fast_hot` for another corner. |
+| `make test` | Builds the controller and the core from source, runs the project's own tests, runs `signoff run` whole on every configuration in `signoff/`, prints `signoff/pending` and ends with a line `N passed, N failed`. This is what `.ci/run` calls. |
 
 `make wake`, `make sleep`, `make gain`, `make gain_skew`, `make ota`,
-`make bias`, `make phasegen`, `make subadc` and `make ron` run one bench at one
-corner in the same way; run `make layout extract` first, since the benches
-simulate the extracted OTA and array and fail when a netlist is missing.
-`make layout` draws the OTA and the array with Magic into `build/layout/`,
-`make extract` writes the OTA's extracted netlist with its fingers merged, and
-`make plots` writes the layout plots. Each bench prints its figures as `name = number`, and the run
-folder is `build/signoff/leabit.sim.BENCH/`.
+`make bias`, `make phasegen`, `make subadc`, `make ron` and `make model` run
+one bench at one corner in the same way. `make logic` runs the logic bench and
+the reset test in Icarus, and `make flow` takes the controller through the
+flow. `make ramp` runs the model's ramp at one corner (DNL and INL of every
+code), `make seeds` runs the burst at typical on five mismatch seeds
+(`doc/burst-seeds.md`), and `make plots` writes the datasheet's plots (run
+`make model ramp` first for the model's curves). `make layout` draws the OTA
+and the array with Magic into `build/layout/`, and `make extract` writes the
+OTA's extracted netlist with its fingers merged. Each bench prints its figures
+as `name = number`, and the run folder is `build/signoff/leabit.sim.BENCH/`.
 
 ## Ports
 
@@ -198,9 +203,11 @@ so the macro powers down even when the clock stops with the request.
 |---|---|
 | `cells/` | one subcircuit a file: `ota`, `bias`, `caparray`, `capswitch`, `subadc`, `phasegen`, and the levels above, `residue` and `leabit` |
 | `rtl/` | the controller and its `d_cosim` wrapper |
-| `tb/` | ngspice benches, and `ctrl.inc`, the controller with its output cells |
+| `model/` | the real-number model (`leabit_model.sv`, `leabit_analog.sv`), its testbench, its parameter script (`params.tcl`, which runs the block benches), its runs (`run.tcl`), the `model` bench (`bench.tcl`) and its measures (`measure.tcl`) |
+| `tb/` | ngspice benches, `ctrl.inc` (the controller with its output cells), and the Icarus logic and reset testbenches |
 | `layout/` | Magic Tcl scripts that draw the OTA and the capacitor array |
-| `scripts/` | `codes.tcl` (code errors of a run), `merge_fingers.tcl` (merges the fingers of the extracted OTA), `plot_layout.py` (layout plots) and `test.tcl` (the test command) |
+| `flow/` | the controller through OpenROAD-flow-scripts on ihp-sg13g2 (`config.mk`, `constraint.sdc`, `run.tcl`) |
+| `scripts/` | `convert.tcl` (the burst and the model's agreement), `codes.tcl` (code errors of a run), `agree.tcl` (model against transistor codes), `logic.tcl` (the logic bench), `flow_figures.tcl` (violations and slack of the routed controller), `merge_fingers.tcl` (merges the fingers of the extracted OTA), `plot_layout.py` and `plot_curves.tcl` (plots), `plots.toml` (the plot benches, kept out of `signoff/`), `datasheet_tables.tcl` (the datasheet's figure tables) and `test.tcl` (the test command) |
 | `signoff/` | `leabit.toml` (the macro), `ota.toml` and `caparray.toml` (the drawn cells, kind analog), the locked limits and `pending` |
-| `tests/` | the project's own tests, with their inputs in `tests/cases/` |
-| `doc/` | design review table, CPU times, crossings, switch sweep, layout plots and the notes on design failures |
+| `tests/` | the project's own tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet, the model, the logic bench, the burst on five seeds, the design review table, CPU times, crossings, switch sweep, plots and the notes on design failures |
