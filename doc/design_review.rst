@@ -38,7 +38,9 @@ another run (the first cut's figures in the failing case, or
      - serious
      - Both OTAs are autozeroed. Each is in unity-gain reset while the
        capacitors on its inputs sample, so the top plates hold its offset.
-     - ``offset_mv`` of ``gain`` in the 20-sample mismatch run
+     - ``offset_mv`` of ``gain`` in the 20-sample mismatch run, and the
+       burst on five mismatch seeds (``make seeds``, ``doc/burst-seeds.md``):
+       mid-scale codes 510 to 512, worst error 1.50 LSB
    * - R3
      - With summing-node parasitics (beta 0.40 and 0.80) an OTA gain of
        66 dB leaves about 0.19 % of gain error, enough to move the +399 mV
@@ -65,15 +67,19 @@ another run (the first cut's figures in the failing case, or
      - Running the burst twice at each corner, and again for a fault that
        moves a model figure, does not fit 30 min of CI.
      - serious
-     - One burst per corner. The model agreement is a figure of the burst
-       bench, and the model-moving fault aims at ``sndr``.
-     - CPU time of each bench in ``doc/cpu-time.md``, and the CI time
+     - One burst per corner. ``convert`` is a command bench that runs the
+       burst once and then the model on the same four levels with that
+       corner's block parameters, and prints ``agree_lsb``. The planted OTA
+       fault (``tests/faults/ota_cmfb_sense_cap_size.patch``) aims at
+       ``sndr``, which runs only at slow_cold, so no burst runs again for it.
+     - CPU time of each bench in ``doc/cpu-time.md``, the CI time, and the
+       fault ``ota_cmfb_sense_cap_size`` of ``signoff/leabit.toml``
    * - R7
      - The wake time left out the pd synchroniser, which adds up to three
        clocks.
      - moderate
-     - The first code arrives within 3 + W + 28 clocks. W = 10 gives about
-       1.37 us.
+     - The first code arrives within 3 + W + 28 clocks. W is now 4, which
+       gives 1.166 us with pd released just after a rising edge (R14).
      - ``wake``, with pd released just after a rising edge
    * - R8
      - Transmission gates at 0.6 V lose most of their drive at slow_cold
@@ -104,8 +110,11 @@ another run (the first cut's figures in the failing case, or
        0 V and +-0.4 V of output for each OTA: 71.2 dB worst at ff, 1.14 V,
        85 C, 76.0 dB at the ss crossing with bcs passives.
      - ``ota`` at every corner (``ota_gain``), ``ota_gain_low_supply`` and
-       ``gain_low_supply`` at fast_hot with vdd and dvdd at 1.14 V, and the
-       crossings in ``doc/crossings.md``
+       ``gain_low_supply`` at fast_hot with vdd and dvdd at 1.14 V, the
+       crossings in ``doc/crossings.md``, and ``model`` at slow_cold, whose
+       model takes each OTA's gain at 0 V and +-0.4 V of output from the
+       ``ota`` bench and interpolates it over the swing, so the SNDR sees
+       the compression at full scale
    * - R11
      - Samples 7 and 20 of the 20-sample gain run found no operating point.
      - serious
@@ -138,18 +147,26 @@ another run (the first cut's figures in the failing case, or
        conducted.
      - moderate
      - Removed (``doc/notes/bias-wake-boost.md``). The bias settles within
-       90 ns at every corner, 62 ns to 81 ns at the crossings. The wake
-       stretch row (1.2 us) is still missed at 1.366 us, since W is still 10.
-     - ``bias`` at every corner, ``wake`` against the stretch row
+       90 ns at every corner, 62 ns to 81 ns at the crossings, so the wake
+       count W was cut from 10 to 4 clocks (133 ns, two of them with the
+       CMFB preset). The first code now arrives 1.166 us after the release
+       at every corner, with the code at +360 mV unchanged, which meets the
+       1.2 us stretch row.
+     - ``bias`` at every corner, ``wake`` against ``wake_error`` and the
+       stretch row, the logic bench (first code 3 + W + 28 clocks after
+       the release, W read from the controller)
    * - R15
      - The whole CI took 59 min and 340 CPU-minutes, over what a 2-core
        machine finishes in 120 min, before the extracted core was added.
      - serious
-     - ``set xtrtol=7`` keeps trtol at 7 beside the XSPICE controller, the
-       gain bench runs 0.74 us from zero with a 1 ns step, and the macro
+     - The gain bench runs 0.74 us from zero with a 1 ns step, and the macro
        benches simulate the OTA's extraction with the fingers of each device
-       merged. ``doc/cpu-time.md`` gives each option's evidence on the same
-       runs and the CPU time of every bench and of the whole CI.
+       merged. ``set xtrtol=7``, which kept trtol at 7 beside the XSPICE
+       controller, was taken out again: with it the burst and the wake-up at
+       slow_cold stopped with "timestep too small"
+       (``doc/notes/convert-slow-cold-timestep.md``). ``doc/cpu-time.md``
+       gives each option's evidence on the same runs and the CPU time of
+       every bench and of the whole CI.
      - CPU time of every bench in ``doc/cpu-time.md``, and of the whole CI
    * - R16
      - The sub-ADC ladder drew about 20 uA from vrefp, and the 50 ohm

@@ -6,38 +6,20 @@ proc fail {message} {
     exit 1
 }
 
-# Read the codes of a file, one a line, the code in the last field
-# A transistor file holds "time_ns code", a model file "level_mv code".
-proc read_codes {path} {
-    if {![file readable $path]} {
-        fail "no code file $path"
-    }
-    set handle [open $path r]
-    set codes {}
-    set number 0
-    while {[gets $handle line] >= 0} {
-        incr number
-        if {[string trim $line] eq ""} continue
-        if {[scan $line "%f %d %s" key code extra] != 2} {
-            close $handle
-            fail "$path:$number: cannot read '$line'"
-        }
-        if {$code < 0 || $code > 1023} {
-            close $handle
-            fail "$path:$number: code $code is outside 0 to 1023"
-        }
-        lappend codes $code
-    }
-    close $handle
-    return $codes
-}
+source [file join [file dirname [file normalize [info script]]] codefile.tcl]
 
 if {[llength $argv] != 2} {
     fail "usage: agree.tcl TRANSISTOR_CODES MODEL_CODES"
 }
 lassign $argv transistor_path model_path
-set transistor [read_codes $transistor_path]
-set model [read_codes $model_path]
+set transistor {}
+foreach pair [read_codes $transistor_path] {
+    lappend transistor [lindex $pair 1]
+}
+set model {}
+foreach pair [read_codes $model_path] {
+    lappend model [lindex $pair 1]
+}
 if {[llength $model] == 0} {
     fail "$model_path holds no code"
 }

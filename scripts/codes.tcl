@@ -15,30 +15,7 @@ proc ideal_code {level_v} {
     return [expr {$level_v / $lsb + 511.5}]
 }
 
-# Read one line per code: time in ns and the code
-proc read_codes {path} {
-    if {![file readable $path]} {
-        fail "no code file $path"
-    }
-    set handle [open $path r]
-    set codes {}
-    set number 0
-    while {[gets $handle line] >= 0} {
-        incr number
-        if {[string trim $line] eq ""} continue
-        if {[scan $line "%f %d %s" time code extra] != 2} {
-            close $handle
-            fail "$path:$number: cannot read '$line'"
-        }
-        if {$code < 0 || $code > 1023} {
-            close $handle
-            fail "$path:$number: code $code is outside 0 to 1023"
-        }
-        lappend codes [list $time $code]
-    }
-    close $handle
-    return $codes
-}
+source [file join [file dirname [file normalize [info script]]] codefile.tcl]
 
 set options {
     {release.arg "" "time of the power-down release in ns, to print t_us"}

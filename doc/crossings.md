@@ -76,6 +76,22 @@ cause has not been analysed yet and it is not mended; it stands in
 crossing gives 74.0 dB and 72.5 deg, so the OTA's small-signal figures alone do
 not explain it.
 
+A copy of the gain bench that also reads Va 10.5 ns and 5.5 ns before the
+sampling edge (`signoff sim tb/crossings.toml gain`, commit 63ee556 with the
+extra measures, extracted OTA and array) shows that OTA1 is still ringing at
+fast_wcs when C3 samples it:
+
+| Crossing | Va 10.5 ns before (V) | 5.5 ns before (V) | 0.5 ns before (V) | Ideal (V) |
+|---|---|---|---|---|
+| fast_wcs | 0.36072 | 0.35703 | 0.35888 | 0.36 |
+| fast_hot_low | 0.35790 | 0.35899 | 0.35993 | 0.36 |
+
+At fast_hot_low the output approaches its final value from one side, and at
+fast_wcs it swings by about 2 mV either way. The wcs resistors lower the bias
+current, so the likely cause is the gain-boost loops, whose bandwidth then moves
+towards the main loop's. This is not yet confirmed by a run on the boosters
+themselves, and the OTA is not changed.
+
 The case that the review named for the OTA, ff at 1.14 V and 85 C, is kept in CI
 as the rows `ota_gain_low_supply` and `gain_low_supply` at fast_hot with vdd and
 dvdd at 1.14 V, which is the fast_hot_low crossing.
