@@ -88,9 +88,13 @@ fast_wcs when C3 samples it:
 
 At fast_hot_low the output approaches its final value from one side, and at
 fast_wcs it swings by about 2 mV either way. The wcs resistors lower the bias
-current, so the likely cause is the gain-boost loops, whose bandwidth then moves
-towards the main loop's. This is not yet confirmed by a run on the boosters
-themselves, and the OTA is not changed.
+current, and with it the current of the gain-boost amplifiers. A second run of
+the same copy with 50 fF added from each booster output (`gnp gnn` to vss,
+`gpp gpn` to vdd) inside the extracted OTA made the error worse, 1.245 % with
+phase A at 0.915 % (Va 0.36379, 0.35746 and 0.35794 V), so slower boosters
+ring more. The boosters are therefore too slow at fast_wcs, and the likely
+mend is more booster current or a booster bias that does not follow the rppd
+value. The OTA is not changed yet.
 
 The case that the review named for the OTA, ff at 1.14 V and 85 C, is kept in CI
 as the rows `ota_gain_low_supply` and `gain_low_supply` at fast_hot with vdd and
