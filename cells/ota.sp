@@ -22,12 +22,12 @@ xkn sn cmc vss vss sg13_lv_nmos w=32u l=0.5u ng=8
 
 * Boost the NMOS cascodes
 * Each PMOS pair compares a sink drain with vbnc and drives the cascode gate.
-xbnt1 bnsp vbp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2 $ 20 uA
+xbnt1 bnsp vbp vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4 $ 40 uA, so the booster stays fast with wcs resistors
 xbn1p gnp sp bnsp vdd sg13_lv_pmos w=40u l=1u ng=8 $ weak inversion, and VSG above the cascode VGS
 xbn2p bndp vbnc bnsp vdd sg13_lv_pmos w=40u l=1u ng=8
 xbnmdp bndp bndp vss vss sg13_lv_nmos w=24u l=4u ng=2 $ long for booster gain, the NMOS ro limits it
 xbnmop gnp bndp vss vss sg13_lv_nmos w=24u l=4u ng=2
-xbnt2 bnsn vbp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2
+xbnt2 bnsn vbp vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4
 xbn1n gnn sn bnsn vdd sg13_lv_pmos w=40u l=1u ng=8
 xbn2n bndn vbnc bnsn vdd sg13_lv_pmos w=40u l=1u ng=8
 xbnmdn bndn bndn vss vss sg13_lv_nmos w=24u l=4u ng=2
@@ -45,12 +45,12 @@ xfsr vdd vbpc vbpcl vss sg13_lv_nmos w=2u l=2u ng=2 $ half the follower at half 
 xfkr vbpcl vbn vss vss sg13_lv_nmos w=4u l=0.3u ng=2
 
 * Boost the PMOS cascodes
-xbpt1 bpsp vbp vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4 $ 34 uA, booster UGB above the loop crossover
+xbpt1 bpsp vbp vdd vdd sg13_lv_pmos w=32u l=0.3u ng=8 $ 68 uA, booster UGB above the loop crossover with wcs resistors
 xbp1p gpp fpl bpsp vdd sg13_lv_pmos w=10u l=0.5u ng=2 $ small gate on the follower output
 xbp2p bpdp vbpcl bpsp vdd sg13_lv_pmos w=10u l=0.5u ng=2
 xbpmdp bpdp bpdp vss vss sg13_lv_nmos w=24u l=4u ng=2
 xbpmop gpp bpdp vss vss sg13_lv_nmos w=24u l=4u ng=2
-xbpt2 bpsn vbp vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4
+xbpt2 bpsn vbp vdd vdd sg13_lv_pmos w=32u l=0.3u ng=8
 xbp1n gpn fnl bpsn vdd sg13_lv_pmos w=10u l=0.5u ng=2
 xbp2n bpdn vbpcl bpsn vdd sg13_lv_pmos w=10u l=0.5u ng=2
 xbpmdn bpdn bpdn vss vss sg13_lv_nmos w=24u l=4u ng=2

@@ -64,16 +64,16 @@ set devices {
     xsn   p 5    0.3  7  2 fn vbp vdd
     xcpp  p 5    0.3  12 2 outp gpp fp
     xcpn  p 5    0.3  12 2 outn gpn fn
-    xbnt1 p 5    0.3  2  1 bnsp vbp vdd
+    xbnt1 p 5    0.3  4  1 bnsp vbp vdd
     xbn1p p 5    1    8  1 gnp sp bnsp
     xbn2p p 5    1    8  1 bndp vbnc bnsp
-    xbnt2 p 5    0.3  2  1 bnsn vbp vdd
+    xbnt2 p 5    0.3  4  1 bnsn vbp vdd
     xbn1n p 5    1    8  1 gnn sn bnsn
     xbn2n p 5    1    8  1 bndn vbnc bnsn
-    xbpt1 p 4    0.3  4  1 bpsp vbp vdd
+    xbpt1 p 4    0.3  8  1 bpsp vbp vdd
     xbp1p p 5    0.5  2  1 gpp fpl bpsp
     xbp2p p 5    0.5  2  1 bpdp vbpcl bpsp
-    xbpt2 p 4    0.3  4  1 bpsn vbp vdd
+    xbpt2 p 4    0.3  8  1 bpsn vbp vdd
     xbp1n p 5    0.5  2  1 gpn fnl bpsn
     xbp2n p 5    0.5  2  1 bpdn vbpcl bpsn
     xr1tpp p 0.5 0.13 2  1 rtp cf1b vcm

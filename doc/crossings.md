@@ -92,9 +92,10 @@ current, and with it the current of the gain-boost amplifiers. A second run of
 the same copy with 50 fF added from each booster output (`gnp gnn` to vss,
 `gpp gpn` to vdd) inside the extracted OTA made the error worse, 1.245 % with
 phase A at 0.915 % (Va 0.36379, 0.35746 and 0.35794 V), so slower boosters
-ring more. The boosters are therefore too slow at fast_wcs, and the likely
-mend is more booster current or a booster bias that does not follow the rppd
-value. The OTA is not changed yet.
+ring more. The boosters are therefore too slow at fast_wcs. Their tails are now twice
+as wide, which gives 0.0118 % at fast_wcs and 0.0192 % at slow_cold on the
+drawn OTA (`doc/notes/ota-booster-current.md`). The figures in the tables above
+are those of the OTA before this change.
 
 The case that the review named for the OTA, ff at 1.14 V and 85 C, is kept in CI
 as the rows `ota_gain_low_supply` and `gain_low_supply` at fast_hot with vdd and

@@ -92,3 +92,16 @@ ladder and the rest the DAC's charge. Through 50 ohm that moves each reference
 by about 0.13 mV, 0.06 % of full scale. In power-down the ladder is off. Decouple
 the reference pins off the macro, because it holds no reference decoupling of
 its own.
+
+## Performance
+
+The figures below come from the last whole sign-off run, named under the
+tables. The conversion, wake-up, sleep, power, gain and OTA rows are
+transistor runs of the whole macro or of the residue stage with the extracted
+OTA and capacitor array and the other blocks as schematics. The SNDR comes from
+the real-number model with its parameters from block runs of the same corner,
+and the noise in it is an estimate from `.noise`, because ngspice has no
+periodic noise analysis and its devices are silent in transient.
+
+<!-- datasheet tables: begin -->
+<!-- datasheet tables: end -->
