@@ -73,5 +73,23 @@ codes, 3.5 mW for power and 0.25 % for the gain, so a tenth of each is 0.3 LSB,
 | `reltol=1e-3` with a 0.5 ns step | gain | | stopped with "timestep too small" at 241 ns | |
 
 Every kept change moved each figure by less than a tenth of its margin: at most
-0.0001 mW, 0.0007 % of gain and no code. `reltol=1e-3` was not kept, since it
-stopped both benches.
+0.0007 % of gain and no code. `reltol=1e-3` was not kept, since it stopped both
+benches. `set xtrtol=7` was kept at first and taken out again, because with it
+the burst and the wake-up at slow_cold stopped with "timestep too small" once
+the core was extracted and the wake count cut to 4 clocks
+(`doc/notes/convert-slow-cold-timestep.md`). With trtol at 1 the same runs
+finished:
+
+| Run, trtol at 1 | Result | CPU (s) |
+|---|---|---|
+| wake at slow_cold, W = 4 | code 972, 1.1662 us | 418 |
+| wake at typical, W = 4 | code 972, 1.1662 us | 406 |
+| wake at fast_hot, W = 4 | code 972, 1.1662 us | 378 |
+| burst at slow_cold, W = 4 | codes 1, 511, 640, 1022, 0.50 LSB, 1.008 mW | 1546 |
+| burst at fast_hot, W = 4, as the `convert` command | codes 1, 511, 640, 1022, 0.50 LSB | 1400 for the burst, 126 for the model's block runs |
+
+Each was `signoff sim signoff/leabit.toml BENCH --corner C` on commit 43671d0 or
+its successors before the boosters changed, extracted OTA and array. Raising
+the maximum step from 1 ns to 2 ns or 3 ns saved nothing on the slow_cold
+wake-up (397 s and 410 s against 418 s, the same code), because the step is
+held by the truncation error, not by its limit.
