@@ -107,38 +107,38 @@ transitions, the offset is the first transition against its ideal place of
 The figures below come from the model with parameters from the extracted OTA
 and array and the schematics of the other blocks (source: "model, parameters
 from extracted OTA and array"). Each corner is one run of `signoff sim
-signoff/leabit.toml model --corner C` on commit 9a388d7, and the ramp is `make
-ramp` on the same commit.
+signoff/leabit.toml model --corner C` on the circuits of commit cd30f5e (the
+OTA with the faster gain boosters of `doc/notes/ota-booster-current.md`), and
+the ramp is `make ramp` on the same commit.
 
 | Parameter | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | C1, C2 of each side (pF) | 0.5035 | 0.5528 | 0.4541 |
 | C3, C4 of each side (pF) | 0.5036 | 0.5529 | 0.4542 |
 | Cx1 p / n (pF) | 0.353 / 0.347 | 0.344 / 0.338 | 0.367 / 0.361 |
-| Cx2 p / n (pF) | 0.689 / 0.690 | 0.650 / 0.652 | 0.713 / 0.715 |
-| OTA1 gain at 0 V, +0.4 V, -0.4 V (dB) | 78.66, 77.38, 77.38 | 79.29, 77.79, 77.78 | 77.51, 76.19, 76.19 |
-| OTA2 gain at 0 V, +0.4 V, -0.4 V (dB) | 78.62, 77.33, 77.33 | 79.28, 77.78, 77.78 | 77.29, 75.90, 75.90 |
-| tau1, tau2 (ns) | 2.65, 2.21 | 2.62, 2.19 | 2.42, 2.09 |
+| Cx2 p / n (pF) | 0.689 / 0.691 | 0.650 / 0.652 | 0.713 / 0.715 |
+| OTA1 gain at 0 V, +0.4 V, -0.4 V (dB) | 78.13, 76.87, 76.87 | 78.65, 77.16, 77.16 | 77.05, 75.75, 75.75 |
+| OTA2 gain at 0 V, +0.4 V, -0.4 V (dB) | 78.09, 76.82, 76.82 | 78.64, 77.16, 77.15 | 76.84, 75.48, 75.48 |
+| tau1, tau2 (ns) | 2.43, 2.01 | 2.38, 2.00 | 2.19, 1.89 |
 | settle_ns, strobe_ns | 30.67, 14.51 | 29.78, 13.85 | 31.26, 14.95 |
 | thr_hi_mv, thr_lo_mv | 99.0, -99.0 | 99.0, -99.0 | 99.0, -99.0 |
-| ktc_uv (estimate) | 140.3 | 108.1 | 155.1 |
-| noise of the switches, of the rppd resistors (uV) | 54.8, 0.67 | 69.6, 0.42 | 55.2, 0.86 |
+| ktc_uv (estimate) | 144.1 | 109.9 | 162.0 |
+| noise of the switches, of the rppd resistors (uV) | 55.2, 0.98 | 70.1, 0.60 | 55.4, 1.32 |
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| `sndr_db` | 59.64 | 60.36 | 59.25 |
-| Third harmonic, folded to 468.063 kHz (dBFS) | -73.7 | -75.1 | -72.3 |
-| CPU time of the bench, user + system (s) | 170 | 205 | 140 |
+| `sndr_db` | 59.61 | 60.32 | 59.07 |
+| `enob_bits` | 9.61 | 9.73 | 9.52 |
+| CPU time of the bench, user + system (s) | 163 | 219 | 143 |
 
 The `sndr` row (at least 52 dB at slow_cold) and its stretch row (56 dB) are met
-with 60.36 dB. The summing nodes carry more than the plan's 0.25 pF, so the
-feedback factors at typical are 0.37 for OTA1 and 0.59 for OTA2, and finite gain
-alone leaves an averaged gain error of 0.051 % at typical, 0.046 % at slow_cold
-and 0.062 % at fast_hot. Counting the later samples as the model draws them,
-the input-referred noise is about 1.29 times `ktc_uv`, which is 181 uV at
-typical against 226 uV of quantization noise. Lower gain costs SNDR quickly. With
-the slow_cold parameters and both OTAs at the same gain at every output, the
-model gave 53.9 dB at 58 dB of gain and 50.6 dB at 54 dB. With both time
+with 60.32 dB. The summing nodes carry more than the plan's 0.25 pF, so the
+feedback factors at typical are 0.37 for OTA1 and 0.59 for OTA2. Counting the
+later samples as the model draws them, the input-referred noise is about 1.29
+times `ktc_uv`, which is 186 uV at typical against 226 uV of quantization
+noise. Lower gain costs SNDR quickly. With the slow_cold parameters of the
+OTA before the booster change and both OTAs at the same gain at every output,
+the model gave 53.9 dB at 58 dB of gain and 50.6 dB at 54 dB. With both time
 constants at 5 ns it gave 55.0 dB, and at 6 ns 48.4 dB.
 
 The ramp at typical (64 levels a LSB, 66049 conversions) found no missing code.
@@ -146,16 +146,15 @@ The ramp at typical (64 levels a LSB, 66049 conversions) found no missing code.
 | Ramp figure | typical |
 |---|---|
 | Worst DNL | -0.141 LSB (code 638) |
-| Worst INL | -0.179 LSB (code 866) |
-| Offset | -0.031 LSB |
-| Full-scale error | +0.531 LSB |
-| CPU time of `make ramp`, user + system | 245 s |
+| Worst INL | -0.190 LSB (code 866) |
+| Offset | -0.047 LSB |
+| Full-scale error | +0.547 LSB |
 
 The ideal model has both the offset and the full-scale error at +0.25 LSB, which
 is where the redundant code puts its transitions, so finite gain moves each end
-out by about 0.28 LSB. With the typical parameters the burst levels -399,
-0, +100.4 and +399 mV give codes 1, 511, 640 and 1022, the codes of the
-transistor burst at typical.
+out by about 0.3 LSB. With the typical parameters the burst levels -399,
+0, +100.4 and +399 mV give codes 1, 511, 640 and 1022, which the `convert`
+bench compares with the transistor burst at every corner (`agree_lsb`).
 
 ## What the model leaves out
 
