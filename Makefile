@@ -105,7 +105,7 @@ ramp:
 # nominal corner as well. Each run takes about half an hour of one core.
 SEEDS := 5
 
-seeds: rtl
+seeds: rtl $(LAYOUT) build/extracted/ota.merged.spice
 	@mkdir -p build
 	@status=0; \
 	/usr/bin/time -f "seeds: %U s user, %S s system, %e s wall" -o build/seeds.time \
