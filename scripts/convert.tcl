@@ -17,7 +17,9 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 set dir $env(SIGNOFF_DIR)
 
 # Copy a deck with its project includes written inline
-# The controller's include names the Icarus image under $ROOT.
+# ngspice lowers the case of the d_cosim arguments, so the controller's Icarus
+# image under $ROOT is reached through a link of a lower-case name in the run
+# folder.
 proc inline {path} {
     global root
     if {![file readable $path]} {
@@ -33,12 +35,18 @@ proc inline {path} {
             append text [inline [file join $root $name]]
             continue
         }
-        append text [string map [list {$ROOT} $root] $line] "\n"
+        append text [string map [list {$ROOT/build/rtl/leabit_cosim.vvp} cosim.vvp] $line] "\n"
     }
     return $text
 }
 
 # Write the burst deck on this corner's netlist
+set image [file join $root build rtl leabit_cosim.vvp]
+if {![file readable $image]} {
+    fail "no Icarus image $image; run make rtl"
+}
+file delete -force [file join $dir cosim.vvp]
+file link -symbolic [file join $dir cosim.vvp] $image
 set handle [open [file join $root tb convert.sp] r]
 gets $handle title
 close $handle
@@ -51,6 +59,9 @@ puts $handle ".include $env(SIGNOFF_HEADER)"
 puts $handle ".include $env(SIGNOFF_NETLIST)"
 puts -nonewline $handle $body
 close $handle
+if {[string first {$ROOT} $body] >= 0} {
+    fail "the burst deck still names \$ROOT (see $deck)"
+}
 
 # Run the burst
 puts "convert: burst on the transistors at $env(SIGNOFF_CORNER)"
