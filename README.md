@@ -33,50 +33,56 @@ schematics with junction areas and estimated wire loads.
 ## Results
 
 The figures below come from the `signoff run` of `.ci/run` on a clean clone of
-commit 4e11b28 (`build/signoff/leabit/spec/values.csv`); the same run on commit
-36a13aa, with the same circuits, gave the same figures to the digits shown. They
-are given at the three corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C)
-and fast_hot (ff, 1.26 V, 85 C). Source: "extracted" means that the run
-simulated the extracted OTA and capacitor array with the other blocks as
-schematics (signoff labels such a run "schematic", since some blocks are);
-"schematic" means that the bench holds no drawn block. The `bias` bench is
-"extracted" because both OTAs are its load. Where a row gives two
-figures, the first is OTA1 (or the pd release) and the second OTA2 (or the
-supply ramp). Units are those of the limit.
+commit 92c7cab (`build/signoff/leabit/spec/values.csv`). They are given at the
+three corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss,
+1.14 V, -40 C, wcs passives) and fast_hot (ff, 1.26 V, 85 C, bcs passives).
+Source: "extracted" means that the run simulated the extracted OTA and
+capacitor array with the other blocks as schematics (signoff labels such a run
+"schematic", since some blocks are); "schematic" means that the bench holds no
+drawn block; "model" is the real-number model with its parameters from block
+runs of the same corner. The `bias` bench is "extracted" because both OTAs are
+its load. Where a row gives two figures, the first is OTA1 (or the pd release)
+and the second OTA2 (or the supply ramp). Units are those of the limit. The
+datasheet (`doc/datasheet.md`) gives every row with its minimum, typical and
+maximum, and the model's linearity and noise.
 
 | Row | Figure | Limit | Source | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| `convert` | Burst conversion, worst error | at most 3 LSB | extracted | 0.50 | stopped, see below | 0.50 |
-| `active` | Active power | at most 3.5 mW | extracted | 1.38 | | |
-| `wake_time` | Wake-up to the first code | at most 1.5 us | extracted | 1.366 | 1.366 | 1.366 |
+| `convert` | Burst conversion, worst error | at most 3 LSB | extracted | 0.50 | 0.50 | 0.50 |
+| `model_agreement` | Model against transistors, burst codes | at most 1 LSB | extracted and model | 0 | 0 | 0 |
+| `active` | Active power | at most 3.5 mW | extracted | 1.62 | | |
+| `wake_time` | Wake-up to the first code | at most 1.5 us | extracted | 1.166 | 1.166 | 1.166 |
+| `wake_time_stretch` | The same against the stretch row | at most 1.2 us | extracted | 1.166 | 1.166 | 1.166 |
 | `wake_error` | First code after wake-up, error | at most 3 LSB | extracted | 0.30 | 0.30 | 0.30 |
-| `sleep` | Sleep current, clock running | at most 2 uA | extracted | 0.043 | 0.015 | 1.113 |
-| `sleep_clock_stopped` | Sleep current, clock stopped with pd | at most 2 uA | extracted | 0.056 | 0.030 | 1.197 |
-| `gain` | Averaged interstage gain error | at most 0.25 % | extracted | 0.003 | 0.126 | 0.048 |
-| `gain_mismatch` | The same, 20 mismatch samples at typical | at most 0.25 % | extracted | 0.005 to 0.080 | | |
-| `gain_low_supply` | The same, ff at 1.14 V and 85 C | at most 0.25 % | extracted | | | 0.009 |
-| `gain_skew` | The same with C2 made 2 % large | at most 0.25 % | extracted | 0.005 | | |
-| `gain_skew_phase_a` | Phase A alone with C2 made 2 % large | at least 0.8 % | extracted | 1.03 | | |
-| `ota_gain` | OTA DC gain at 0 V and +-0.4 V of output, worst | at least 66 dB | extracted | 77.3 | 77.8 | 75.9 |
-| `ota_gain_low_supply` | The same, ff at 1.14 V and 85 C | at least 66 dB | extracted | | | 71.2 |
-| `ota_phase_margin` | OTA phase margin, OTA1 / OTA2 | at least 60 deg | extracted | 77.3 / 74.9 | 85.0 / 78.2 | 75.1 / 73.6 |
-| `cmfb_phase_margin` | CMFB phase margin, worst | at least 45 deg | extracted | 85.0 | 92.8 | 85.1 |
-| `bias_startup` | Bias settling, worst of pd release and supply ramp | at most 250 ns | extracted | 66.9 | 90.0 | 59.8 |
+| `sleep` | Sleep current, clock running | at most 2 uA | extracted | 0.043 | 0.013 | 1.147 |
+| `sleep_clock_stopped` | Sleep current, clock stopped with pd | at most 2 uA | extracted | 0.057 | 0.026 | 1.240 |
+| `gain` | Averaged interstage gain error | at most 0.25 % | extracted | 0.079 | 0.019 | 0.065 |
+| `gain_mismatch` | The same, 20 mismatch samples at typical | at most 0.25 % | extracted | 0.056 to 0.115 | | |
+| `gain_low_supply` | The same, ff at 1.14 V and 85 C | at most 0.25 % | extracted | | | 0.090 |
+| `gain_skew` | The same with C2 made 2 % large | at most 0.25 % | extracted | 0.069 | | |
+| `gain_skew_phase_a` | Phase A alone with C2 made 2 % large | at least 0.8 % | extracted | 0.99 | | |
+| `ota_gain` | OTA DC gain at 0 V and +-0.4 V of output, worst | at least 66 dB | extracted | 76.8 | 77.2 | 75.5 |
+| `ota_gain_low_supply` | The same, ff at 1.14 V and 85 C | at least 66 dB | extracted | | | 70.9 |
+| `ota_phase_margin` | OTA phase margin, OTA1 / OTA2 | at least 60 deg | extracted | 78.2 / 74.5 | 86.6 / 78.7 | 74.6 / 72.0 |
+| `cmfb_phase_margin` | CMFB phase margin, worst | at least 45 deg | extracted | 86.9 | 95.0 | 87.1 |
+| `bias_startup` | Bias settling, worst of pd release and supply ramp | at most 250 ns | extracted | 71.5 | 90.8 | 60.8 |
+| `sndr` | Model SNDR, full-scale sine near Nyquist | at least 52 dB | model | | 60.32 | |
+| `sndr_stretch` | The same against the stretch row | at least 56 dB | model | | 60.32 | |
 | `phase_gap` | Smallest phase gap | at least 1.5 ns | schematic | 1.99 | 2.61 | 1.60 |
 | `phase_gap_max` | Largest phase gap | at most 3 ns | schematic | 2.16 | 2.82 | 1.72 |
 | `comparator_decision` | Comparator decision at 5 mV | at most 3 ns | schematic | 0.61 | 0.94 | 0.46 |
 | `subadc_threshold` | Threshold error at 0.57, 0.6 and 0.63 V of common mode | at most 25 mV | schematic | 3.0 | 3.0 | 1.0 |
 | `feedback_switch` | Feedback switch Ron times 1 pF | at most 2 ns | schematic | 0.21 | 1.17 | 0.10 |
+| `logic_failures`, `logic_checked`, `logic_reset` | Logic bench and reset test | 0, at least 1024, 0 | RTL | 0, 1665, 0 | | |
+| `flow_violations`, `flow_setup_slack`, `flow_hold_slack` | Routed controller, slow and fast corners, 5 % derate | 0, at least 0 ns, at least 0 ns | routed layout | 0, 0.660, 0.142 | | |
 
-The burst codes were 1, 511, 640 and 1022 at typical and fast_hot, for ideal
-codes of 0.78, 511.50, 640.01 and 1022.22, and the wake-up code at +360 mV was
-972 (ideal 972.30) at every corner. The burst at slow_cold stopped with
-"timestep too small" at 1.14 us, before its first code; that row stands in
-`signoff/pending` with the attempts made. The wake stretch row (1.2 us) is
-missed at 1.366 us. At the crossings of the corners (`doc/crossings.md`) the
-averaged gain error at ff transistors with wcs passives, 1.14 V and 85 C is
-0.752 %, over its limit, and is listed in `signoff/pending` too. The rows of the
-real-number model, the logic bench and the flow have no bench yet.
+The burst codes were 1, 511, 640 and 1022 at every corner, for ideal codes of
+0.78, 511.50, 640.01 and 1022.22, and the model gave the same codes from each
+corner's block parameters. The wake-up code at +360 mV was 972 (ideal 972.30) at
+every corner. The crossings of the corners are in `doc/crossings.md`. The gain
+error at ff transistors with wcs passives, 1.14 V and 85 C, once 0.752 %, is
+0.012 % since the gain boosters draw twice the current
+(`doc/notes/ota-booster-current.md`).
 
 ### References
 

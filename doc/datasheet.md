@@ -6,9 +6,9 @@ clock, 32 clocks a conversion. Each residue cycle resolves 1.5 bits in a stage
 that uses capacitor error averaging: OTA1 amplifies the residue twice, with C1
 and then C2 as its feedback capacitor, and OTA2 averages the two results on C3
 and C4, so a capacitor mismatch cancels to first order. Both OTAs are
-autozeroed. The macro wakes from power-down and delivers its first code within
-1.17 us, and it draws about a microampere between packets. No figure is
-trimmed.
+autozeroed. The macro wakes from power-down and delivers its first code
+1.166 us after the release, draws 1.62 mW while converting at typical and
+1.15 uA between packets at fast_hot, and no figure is trimmed.
 
 The macro is built from 1.2 V sg13_lv transistors, cap_cmim capacitors and
 rppd resistors. The two OTAs and the common-centroid capacitor array are drawn
@@ -105,3 +105,90 @@ periodic noise analysis and its devices are silent in transient.
 
 <!-- datasheet tables: begin -->
 <!-- datasheet tables: end -->
+
+## Power-down and wake-up
+
+A high `pd` sets the controller's synchroniser at once. `pd_a` then opens every
+request, the phase generator gates the clock and holds every phase low, the
+bias clamps every line at its off rail and the sub-ADC's ladder opens, so no
+static path and no toggling node is left on `vdd`. The sleep rows hold with the
+clock running and with the clock stopped right after the request.
+
+When `pd` falls, the first code arrives 35 to 36 clocks later: up to three
+clocks of synchroniser, four of tracking while the bias settles and the CMFB is
+preset (W = 4), and 28 of conversion. The `wake` bench releases `pd` 0.6 ns
+after a rising edge, the worst phase, with +360 mV at the input (residues 0.8,
+0.6, 0.2 and 0.4 of Vr, so a core that is not ready lands on a wrong code), and
+the first code is 972 at every corner, where an ideal converter gives 972.3.
+
+## Linearity and noise
+
+The full ramp and the spectrum come from the model, because a ramp of every
+code is far too long for a transistor run. The model's stage takes its OTA
+gains at 0 V and +-0.4 V of output, its loop time constants, its comparator
+thresholds, its capacitors with their summing-node parasitics and its sampled
+noise from block runs at the same corner (`doc/model.md`).
+
+| Figure | Value | Run |
+|---|---|---|
+| Worst DNL | -0.141 LSB (code 638) | `make ramp` at typical, commit cd30f5e, model |
+| Worst INL | -0.190 LSB (code 866) | same run |
+| Missing codes | none | same run |
+| Offset | -0.047 LSB | same run |
+| Full-scale error | +0.547 LSB | same run |
+| SNDR, 468.5 kHz full-scale sine | 60.32 dB at slow_cold, 59.61 dB at typical, 59.07 dB at fast_hot | `model` bench, commit cd30f5e, model |
+| Sampled noise (estimate from `.noise`) | 110 uV rms at slow_cold, 144 uV at typical, 162 uV at fast_hot | same runs |
+
+The noise is an estimate. ngspice has no periodic noise analysis and its
+devices are silent in transient, so the model bench integrates the noise of the
+tracking network from a `.noise` run and adds it to each sample with a fixed
+seed.
+
+The transistor bursts give the same codes as the model on the four burst levels
+at every corner (`agree_lsb` of `convert`). On five mismatch seeds at typical
+the burst stayed within 1.5 LSB of ideal, and the mid-scale code at 0 V was 510
+to 512, so the autozero holds the input offset within about one LSB
+(`doc/burst-seeds.md`).
+
+## Figure of merit
+
+With the SNDR of the slow corner (60.32 dB, model) and the active power of the
+typical corner (1.623 mW, extracted core), ENOB = (60.32 - 1.76)/6.02 = 9.73
+bits, and
+
+FoM = P/(2^ENOB fs) = 1.623 mW/(2^9.73 x 937.5 kS/s) = 2.04 pJ a conversion step.
+
+P counts the analog supply only. The controller's power is not simulated with
+the macro, and the flow's power figure assumes a default switching activity, so
+it is not quoted.
+
+## Area
+
+| Cell | Area | Size | DRC | LVS |
+|---|---|---|---|---|
+| `ota` (used twice) | 15,628 um2 | 82.8 um x 188.8 um | 0 errors | match |
+| `caparray` | 21,810 um2 | 186.0 um x 117.3 um | 0 errors | match |
+| Drawn core, two OTAs and the array | 53,066 um2 | | | |
+| Controller, routed (302 cells) | 4,707 um2 of cells | 150 um x 150 um die | 0 routing violations | |
+
+The sub-ADC, the phase generator, the bias and the switches are not drawn, so
+the macro's own area is not known yet. The drawn core exceeds the plan's aim of
+0.03 mm2 for the core, which is a target and not a limit of the specification.
+
+## Plots
+
+| Plot | What it shows | Run and source |
+|---|---|---|
+| `doc/model-spectrum.png` | output spectrum of the 468.5 kHz full-scale sine, 4096 samples | `make model` at slow_cold, commit cd30f5e, model |
+| `doc/model-linearity.png` | DNL and INL of every code | `make ramp` at typical, commit cd30f5e, model |
+| `doc/ota-gain-phase.png` | OTA1's open-loop gain and phase at the three corners | `make circuit_plots`, commit d6918b7, extracted OTA |
+| `doc/gain-skew.png` | averaged and phase A gain error with C2 as drawn and 2 % large, at typical | the same run, extracted OTA and array |
+| `doc/ota-layout.png`, `doc/caparray-layout.png` | the drawn OTA and capacitor array | `make layout_plots` |
+
+![Model spectrum at slow_cold](model-spectrum.png)
+
+![DNL and INL from the model's ramp at typical](model-linearity.png)
+
+![OTA1 open-loop gain and phase at the three corners](ota-gain-phase.png)
+
+![Gain error with and without the 2 % C2 skew](gain-skew.png)
