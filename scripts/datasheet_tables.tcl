@@ -266,7 +266,9 @@ proc read_values {path} {
             fail "$path:$number: cannot read '$line'"
         }
         lassign $fields row where value unit netlist
-        if {$row eq "" || $where eq "" || ![is_finite $value] || $netlist ni {layout schematic}} {
+        # A command that simulates no corner leaves "configured".
+        if {$row eq "" || $where eq "" || ![is_finite $value]
+                || $netlist ni {layout schematic configured}} {
             fail "$path:$number: cannot read '$line'"
         }
         lappend values [list $row $where $value $unit $netlist]

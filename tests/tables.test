@@ -137,6 +137,13 @@ test tables-unknown-bench {a row of a bench with no known source fails} -body {
     tables -run "test run" $path tests/cases/tables_values.csv
 } -returnCodes error -match glob -result {*no source is known for the bench 'nobench'*}
 
+test tables-configured {a row of a command with no corner is read and named by its bench} -body {
+    set path [makeFile "row,where,value,unit,netlist\nwake_time_stretch,typical,1.1662,us,configured" tables_configured.csv]
+    set text [written -run "test run" tests/cases/tables.toml $path]
+    regexp -line {^\| `wake_time_stretch` .*$} $text line
+    lindex [split $line |] 4
+} -result { extracted core }
+
 test tables-no-run {tables without the name of their run fail} -body {
     tables tests/cases/tables.toml tests/cases/tables_values.csv
 } -returnCodes error -match glob -result {*name the run*}
