@@ -110,8 +110,9 @@ from the run that the row names.
        so they follow the fold source and the sink instead of a fixed drop
        below vdd, and the PMOS cascodes are wider
        (``doc/notes/ota-output-swing.md``). ``ota`` prints ``a0_db`` at
-       0 V and +-0.4 V of output for each OTA: 71.2 dB worst at ff, 1.14 V,
-       85 C, 76.0 dB at the ss crossing with bcs passives.
+       0 V and +-0.4 V of output for each OTA: 70.9 dB worst at ff, 1.14 V,
+       85 C with the faster gain boosters (71.2 dB before them), and 76.0 dB
+       at the ss crossing with bcs passives before them.
      - ``ota`` at every corner (``ota_gain``), ``ota_gain_low_supply`` and
        ``gain_low_supply`` at fast_hot with vdd and dvdd at 1.14 V, the
        crossings in ``doc/crossings.md``, and ``model`` at slow_cold, whose
@@ -124,7 +125,8 @@ from the run that the row names.
      - The gain bench powers up from zero (uic, 20 ns supply ramp) as the
        macro benches do, and its reference pins carry 1 pF
        (``doc/notes/gain-reference-pin.md``). All 20 samples ran, with
-       ``err_pct`` from 0.005 % to 0.080 % on the extracted core.
+       ``err_pct`` from 0.056 % to 0.115 % on the extracted core with the
+       faster gain boosters (0.005 % to 0.080 % before them).
      - ``gain_mismatch`` (20 samples at typical)
    * - R12
      - Both preamplifier pairs shared one tail, so a threshold moved by
@@ -141,8 +143,9 @@ from the run that the row names.
        ratio error.
      - moderate
      - ``tb/gain_skew.sp`` adds a kit capacitor of 2 % across C2 on both
-       sides. On the extracted core at typical phase A alone is 1.03 % off
-       while the averaged gain error is 0.005 %.
+       sides. On the extracted core at typical phase A alone is 0.99 % off
+       while the averaged gain error is 0.069 %, against 0.079 % without the
+       skew.
      - ``gain_skew`` at typical, rows ``gain_skew`` and
        ``gain_skew_phase_a``
    * - R14

@@ -89,3 +89,26 @@ At commit 880dcdd `make seeds` exited with status 1, although every burst
 finished. The `model_agreement` row also reads the `convert` bench, and the
 bench printed no `agree_lsb` then, so signoff reported that row as not measured
 and ended the command with a failure. The current `convert` bench prints it.
+
+## On the current design
+
+`make seeds` was run again on commit 36dc0b7, which has the wake count of 4
+clocks, trtol at 1, the gain boosters at twice the current and the `convert`
+command with the model's agreement. The nominal run and samples 1 and 2 of that
+invocation were stopped from outside after their first code, by a command that
+ended every running `scripts/convert.tcl` on the machine, and they were not run
+again for lack of time. Samples 3 to 5 finished:
+
+| Run | -399 mV | 0 V | +100.4 mV | +399 mV | Worst error (LSB) | `agree_lsb` | Power (mW) | Analysis time (s) |
+|---|---|---|---|---|---|---|---|---|
+| seed 3 | 1 (0.22) | 511 (0.50) | 640 (0.01) | 1021 (1.22) | 1.22 | 1 | 1.716 | 1512 |
+| seed 4 | 1 (0.22) | 511 (0.50) | 640 (0.01) | 1022 (0.22) | 0.50 | 0 | 1.611 | 1502 |
+| seed 5 | 0 (0.78) | 510 (1.50) | 639 (1.01) | 1021 (1.22) | 1.50 | none | 1.622 | 1631 |
+
+Seeds 4 and 5 give the same codes as before the change, and seed 3 moves by
+one code at each end of full scale. For seed 5 the model's parameter run failed: the
+`.noise` deck of `model/noise.sp` found no operating point on that mismatch
+draw ("Transient op failed, timestep too small"), so the command printed no
+`agree_lsb` there. That failure stands in `signoff/pending` as
+`model-noise-operating-point`; CI runs the noise deck only on the nominal
+corners, where it converged at all three.

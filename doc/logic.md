@@ -120,10 +120,9 @@ the same script.
 ## Results
 
 All figures come from the RTL, with the ideal model around it for the logic
-bench. They were made on this machine with `make logic` and `make flow` on
-2 cores, and again with `signoff sim signoff/leabit.toml logic --corner typical`
-and the same for `flow`, which gave the same figures. The WAKE in
-`rtl/leabit_ctrl.sv` was 10, so the first code came 41 clocks after the release.
+bench, in the `signoff run` of `.ci/run` on a clean clone of commit 92c7cab. The
+WAKE in `rtl/leabit_ctrl.sv` is 4, so the first code comes 35 clocks after the
+release of `pd` just after a rising edge.
 
 | Figure | Limit | Value |
 |---|---|---|
@@ -131,19 +130,19 @@ and the same for `flow`, which gave the same figures. The WAKE in
 | `logic.checked` | at least 1024 | 1665 |
 | `logic.unknown` | at most 0 | 0 |
 | `flow.violations` | at most 0 | 0 |
-| `flow.setup_slack_ns` | at least 0 | 0.849 |
-| `flow.hold_slack_ns` | at least 0 | 0.130 |
+| `flow.setup_slack_ns` | at least 0 | 0.660 |
+| `flow.hold_slack_ns` | at least 0 | 0.142 |
 
 | Corner | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|
-| slow, 1.08 V, 125 C | 0.849 | 0.377 |
-| fast, 1.32 V, -40 C | 1.424 | 0.130 |
+| slow, 1.08 V, 125 C | 0.660 | 0.415 |
+| fast, 1.32 V, -40 C | 1.344 | 0.142 |
 
 The worst setup path is `pd_a` at the slow corner against its 2 ns budget, and
 the worst hold path is a register of `data` that holds its own value, at the
-fast corner. The routed controller has 302 cells and 4707 um^2 of cells
-(44 flip-flops) in its 100 um core. The flow inserted one hold buffer after the
-clock tree.
+fast corner. In a run with W = 10 the routed controller had 302 cells and
+4707 um^2 of cells (44 flip-flops) in its 100 um core, and the flow inserted
+one hold buffer after the clock tree.
 
 The logic bench took 1.4 s of CPU time (user + system, `/usr/bin/time` around
 `make logic`). The flow took 97 s of CPU time on 2 cores, with the checks and
@@ -151,7 +150,9 @@ both timing sessions (`flow/run.tcl` adds up the CPU time of each tool it
 starts and prints it).
 
 A copy of the project whose controller adds `- d` in place of `+ d` when it
-accumulates d(k) at the start of A(k) gave `failures = 1664` of 1665 codes.
+accumulates d(k) at the start of A(k) gave `failures = 1664` of 1665 codes. The
+planted fault `ctrl_accumulator_sign` of `signoff/leabit.toml` makes the same
+slip, and the sign-off run finds it through `logic_failures`.
 
 ## What these runs leave out
 
