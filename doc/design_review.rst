@@ -15,7 +15,7 @@ clean clone, which simulated the extracted OTA and array in the ``ota``,
 another run (the first cut's figures in the failing case, or
 ``doc/crossings.md``). The figures that rows R2, R6, R7, R10, R14 and R15
 give for the model, the wake count of 4 clocks, the faster gain boosters and
-trtol at 1 come from the ``.ci/run`` of commit 92c7cab on a clean clone, or
+trtol at 1 come from the ``.ci/run`` of commit 8410897 on a clean clone, or
 from the run that the row names.
 
 .. list-table::

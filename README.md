@@ -33,7 +33,8 @@ schematics with junction areas and estimated wire loads.
 ## Results
 
 The figures below come from the `signoff run` of `.ci/run` on a clean clone of
-commit 92c7cab (`build/signoff/leabit/spec/values.csv`). They are given at the
+commit 8410897 (`build/signoff/leabit/spec/values.csv`); the run of commit
+92c7cab, with the same circuits, gave the same values. They are given at the
 three corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss,
 1.14 V, -40 C, wcs passives) and fast_hot (ff, 1.26 V, 85 C, bcs passives).
 Source: "extracted" means that the run simulated the extracted OTA and

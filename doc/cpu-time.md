@@ -6,21 +6,38 @@ merged (`scripts/merge_fingers.tcl`); the other blocks are schematics.
 
 ## Whole CI
 
-The `.ci/run` of commit 36a13aa on a clean clone, with an empty HOME, on this
-machine's 8 cores, took 18 min 2 s of wall time and 87 min 41 s of user CPU
-plus 21 s of system CPU (`/usr/bin/time` around `make test`, written to
-`build/ci-time.txt`): 24 tests passed, none failed, `leabit.toml` ended in
-SIGNOFF OPEN and `ota.toml` and `caparray.toml` in SIGNOFF PASS. In that run the
-burst at slow_cold stopped at 1.142 us of its 4.58 us after 220 s of analysis
-time (see `signoff/pending`, row `leabit:spec:convert`); a whole burst takes
-about 960 s, so a run in which it finishes would take about 100 min of CPU,
-under the 150 CPU-minute budget. On a machine with 2 cores that is about 50 min
-of wall time, under the 120 min at which a CI run does not land. Earlier clean
-clone runs, with other runs sharing the machine, took 21 min 27 s and 108 min
-9 s of user CPU (commit 3e286cf) and 19 min 10 s and 102 min 15 s (commit
-4e11b28), with the same circuits.
+The `.ci/run` of commit 8410897 on a clean clone, with an empty HOME, on this
+machine's 8 cores with no other run sharing them, took 33 min 56 s of wall time
+and 155 min 23 s of user CPU plus 47 s of system CPU, 156.2 CPU-minutes in all
+(`/usr/bin/time` around `make test`, written to `build/ci-time.txt`): 119 tests
+passed, none failed, and `leabit.toml`, `ota.toml` and `caparray.toml` each
+ended in SIGNOFF PASS. That is over the budget of 150 CPU-minutes by about
+6 minutes, and the row `ci-cpu-time` of `signoff/pending` keeps it. On a
+machine with 2 cores it would take about 78 min of wall time, under the 120 min
+at which a CI run does not land.
+
+The three bursts took 1455 s, 1475 s and 1440 s of ngspice analysis time at
+typical, slow_cold and fast_hot, the three wake-ups 418 s, 418 s and 398 s, and
+the three sleep runs 76 s, 78 s and 93 s, which is 97.5 min for the macro
+benches. The rest, about 58 min, is the gain bench at three corners, its
+low-supply case, its 20 mismatch samples and the skew, the short benches, the
+model's block runs (about 2 min in each `convert` run and in the `model`
+bench), the flow (114 s), the planted faults, the layout, the drawn cells' own
+configurations and the project tests. Leaving trtol at 1
+(`doc/notes/convert-slow-cold-timestep.md`) costs about a third more on every
+macro bench than the earlier 7, which is what took the run over the budget.
+
+The run of commit 92c7cab, with the same circuits and the same figures, took
+166 min of user CPU while three other bursts shared the machine, which shows how
+much the CPU time of these runs grows with the load. The earlier run of commit
+36a13aa, with trtol at 7 and the slow_cold burst stopping early, took 87 min
+41 s of user CPU.
 
 ## Each bench
+
+The table below was made with trtol at 7 and the OTA before its gain boosters
+drew twice the current; the macro benches' times of the current design are
+given above.
 
 In the "extracted" columns the OTA and the array are extracted; the burst, wake
 and sleep figures are ngspice's own analysis time (`rusage time`) in the CI run

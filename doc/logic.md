@@ -120,7 +120,7 @@ the same script.
 ## Results
 
 All figures come from the RTL, with the ideal model around it for the logic
-bench, in the `signoff run` of `.ci/run` on a clean clone of commit 92c7cab. The
+bench, in the `signoff run` of `.ci/run` on a clean clone of commit 8410897. The
 WAKE in `rtl/leabit_ctrl.sv` is 4, so the first code comes 35 clocks after the
 release of `pd` just after a rising edge.
 
