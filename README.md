@@ -89,14 +89,14 @@ error at ff transistors with wcs passives, 1.14 V and 85 C, once 0.752 %, is
 
 Each bench drives vrefp, vrefn and vcm from 0.8 V, 0.4 V and 0.6 V through
 50 ohm, and the macro assumes a reference source of that impedance or lower.
-While converting, the macro draws a mean of 2.5 uA from vrefp and returns
-2.5 uA into vrefn at typical (`i_refp_ua` and `i_refn_ua` of `convert` in the
+While converting, the macro draws a mean of 2.43 uA from vrefp and returns
+2.36 uA into vrefn at typical (`i_refp_ua` and `i_refn_ua` of `convert` in the
 same CI run, extracted OTA and array): about
 2 uA of DC current in the sub-ADC's threshold ladder, the rest the DAC's
-charge. Through 50 ohm that moves each reference by about 0.13 mV, so the span
-vrefp - vrefn shrinks by about 0.25 mV, 0.06 % of full scale. In power-down
+charge. Through 50 ohm that moves each reference by about 0.12 mV, so the span
+vrefp - vrefn shrinks by about 0.24 mV, 0.06 % of full scale. In power-down
 the ladder is off. The gain bench adds 1 pF on each reference pin for the
-pin's wiring and ESD (`doc/notes/gain-reference-pin.md`); the macro benches
+pin's wiring and ESD (`doc/notes/gain-reference-pin.md`), and so does the model's noise deck; the macro benches
 keep bare pins, because the same 1 pF stopped the typical burst
 (`doc/notes/convert-slow-cold-timestep.md`).
 

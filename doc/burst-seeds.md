@@ -22,8 +22,9 @@ the same on every run. `--samples` takes 0 or at least 2. The runs are in
 `build/seeds/spec/convert/typical` and `typical_sample_1` to
 `typical_sample_5`.
 
-The run below was made on commit 880dcdd, whose cells are those of the current
-design. Three things have changed since then. The `convert` bench was a plain
+The run below was made on commit 880dcdd. Four things have changed since then.
+The gain boosters of the OTA now draw twice the current
+(`doc/notes/ota-booster-current.md`). The `convert` bench was a plain
 deck with `scripts/codes.tcl` as its post script, and it is now
 `scripts/convert.tcl`, which also runs the model on each run's own block
 parameters and prints `agree_lsb`, so every run takes a few minutes longer. The
@@ -31,7 +32,8 @@ controller then tracked for 10 clocks after wake-up, where it now tracks for 4,
 which moves the burst 6 clocks earlier. ngspice then ran with trtol at 7
 beside the controller, and it now runs at 1, which took about 1.7 times the CPU
 time on the schematic burst (`doc/cpu-time.md`). The codes below were not
-rerun under these changes.
+rerun under these changes; the section "On the current design" gives the runs
+that were.
 
 ## Results
 

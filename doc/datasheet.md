@@ -8,7 +8,8 @@ and then C2 as its feedback capacitor, and OTA2 averages the two results on C3
 and C4, so a capacitor mismatch cancels to first order. Both OTAs are
 autozeroed. The macro wakes from power-down and delivers its first code
 1.166 us after the release, draws 1.62 mW while converting at typical and
-1.15 uA between packets at fast_hot, and no figure is trimmed.
+1.15 uA between packets at fast_hot (transistor runs with the extracted OTA
+and array in the CI run of commit 8410897), and no figure is trimmed.
 
 The macro is built from 1.2 V sg13_lv transistors, cap_cmim capacitors and
 rppd resistors. The two OTAs and the common-centroid capacitor array are drawn
@@ -80,7 +81,8 @@ clamp(floor((acc + 1)/2) + 511, 0, 1023).
 After `pd` falls the controller needs up to three clocks to synchronise it,
 then tracks for W = 4 clocks while the bias settles and the CMFB is preset, and
 then converts. The first code arrives 35 to 36 clocks after the release, which
-is 1.166 us when `pd` falls just after a rising clock edge. A rising `pd` sets
+is 1.166 us when `pd` falls just after a rising clock edge (`wake`, extracted
+core, CI run of commit 8410897). A rising `pd` sets
 the synchroniser at once and aborts a conversion in progress, so the macro
 powers down even when the clock stops with the request.
 
@@ -88,7 +90,7 @@ powers down even when the clock stops with the request.
 
 While converting, the macro draws a mean of 2.4 uA from `vrefp` and returns
 2.4 uA into `vrefn` at typical (2.2 uA to 2.7 uA over the corners, `i_refp_ua`
-and `i_refn_ua` of `convert`): about 2 uA of DC current in the sub-ADC's
+and `i_refn_ua` of `convert` in the CI run of commit 8410897, extracted core): about 2 uA of DC current in the sub-ADC's
 threshold ladder and the rest the DAC's charge. Through 50 ohm that moves each
 reference by about 0.12 mV, 0.06 % of full scale. In power-down the ladder is off. Decouple
 the reference pins off the macro, because it holds no reference decoupling of

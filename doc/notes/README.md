@@ -5,10 +5,17 @@ and the fix. Every figure in these notes comes from a run of the bench that the
 note names (`signoff sim signoff/leabit.toml BENCH --corner CORNER`, or a copy
 of that bench's deck with extra probes where the note says so). The
 notes `caparray-gain-slow-cold-startup`, `caparray-ota2-floating-tops`,
-`caparray-top-bus-coupling`, `convert-slow-cold-timestep`,
-`gain-reference-pin`, `ota-follower-fingers`, `ota-layout` and
-`ota-output-swing` give figures from the extracted OTA or array, and label each
-figure with its source. Every figure in the other notes comes from schematics
+`caparray-top-bus-coupling`, `convert-cosim-path-case`,
+`convert-slow-cold-timestep`, `gain-reference-pin`, `ota-booster-current`,
+`ota-follower-fingers`, `ota-layout` and `ota-output-swing` give figures from
+the extracted OTA or array, and label each figure with its source. The notes
+`model-caps-phase-level` and `model-noise-device-totals` give figures from the
+model's own block decks (`model/caps.sp`, `model/noise.sp`) at typical on the
+extracted OTA and array, run by `signoff sim signoff/leabit.toml model` while the model was being
+written (up to commit 9a388d7), before the gain boosters drew twice the
+current. The notes
+`model-parameter-parser` and `logic-ramp-margin` come from Icarus runs of the
+model and the logic bench and give no circuit figure. Every figure in the other notes comes from schematics
 (the sub-ADC and phase generator benches hold no drawn block,
 `ota-sink-level-startup` says so of its figures, and the other notes were
 written before the OTA and the array were drawn).
