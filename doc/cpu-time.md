@@ -27,7 +27,11 @@ configurations and the project tests. Leaving trtol at 1
 (`doc/notes/convert-slow-cold-timestep.md`) costs about a third more on every
 macro bench than the earlier 7, which is what took the run over the budget.
 
-The run of commit 92c7cab, with the same circuits and the same figures, took
+The last run, on a clean clone of commit bfb9c4c with the same circuits, gave
+120 passed and none failed, SIGNOFF PASS for all three configurations, and took
+36 min 32 s of wall time and 163 min 24 s of user CPU plus 49 s of system CPU
+(164.2 CPU-minutes), also over the budget. The run of commit 92c7cab, with the
+same circuits and the same figures, took
 166 min of user CPU while three other bursts shared the machine, which shows how
 much the CPU time of these runs grows with the load. The earlier run of commit
 36a13aa, with trtol at 7 and the slow_cold burst stopping early, took 87 min
