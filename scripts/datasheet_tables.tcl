@@ -349,6 +349,7 @@ set bench_sources {
     gain      "extracted core"
     gain_skew "extracted core"
     ota       "extracted core"
+    ota_step  "extracted core"
     bias      "extracted core"
     subadc    "schematic"
     phasegen  "schematic"
