@@ -207,6 +207,7 @@ xq2np o2p xota2.gnp xota2.sp cas_n cw={cas_n_w} cl={cas_n_l} cng={cas_n_ng}
 xq2nn o2n xota2.gnn xota2.sn cas_n cw={cas_n_w} cl={cas_n_l} cng={cas_n_ng}
 
 .csparam tclose1={tclose1} tread1={tread1} tclose2={tclose2} tread2={tread2}
+.csparam large={large} small={small}
 .csparam tclose3={tclose3} tread3={tread3} tclose4={tclose4} tread4={tread4}
 
 .tran 0.5n {tstop} uic
@@ -275,10 +276,10 @@ meas tran o2_4 find o2d at=$&tread4
 
 * Signed errors of the step pairs, and the offset they share
 * Each pair's half difference cancels the offset, which is printed apart.
-let e1_large = 100*((o1_1 - o1_2)/0.8 - 1)
-let e1_small = 100*((o1_3 - o1_4)/0.08 - 1)
-let e2_large = 100*((o2_1 - o2_2)/0.8 - 1)
-let e2_small = 100*((o2_3 - o2_4)/0.08 - 1)
+let e1_large = 100*((o1_1 - o1_2)/(2*large) - 1)
+let e1_small = 100*((o1_3 - o1_4)/(2*small) - 1)
+let e2_large = 100*((o2_1 - o2_2)/(2*large) - 1)
+let e2_small = 100*((o2_3 - o2_4)/(2*small) - 1)
 let e1 = max(abs(e1_large), abs(e1_small))
 let e2 = max(abs(e2_large), abs(e2_small))
 let v1 = 1e6*(o1_1 + o1_2 + o1_3 + o1_4)/4
