@@ -5,7 +5,7 @@ CORNER ?= typical
 RTL := rtl/leabit_ctrl.sv rtl/leabit_cosim.sv
 COSIM := build/rtl/leabit_cosim.vvp
 
-.PHONY: all rtl layout extract plots layout_plots circuit_plots model_plots seeds convert wake sleep gain gain_skew ota ota_step bias phasegen subadc ron model ramp logic flow unit test clean
+.PHONY: all rtl layout extract plots layout_plots circuit_plots model_plots seeds convert wake sleep gain gain_skew gain_cases ota ota_step bias phasegen subadc ron model ramp logic flow unit test clean
 
 all: rtl
 
@@ -69,7 +69,7 @@ model_plots:
 	    linearity doc/model-linearity.png $(MODEL_LINEARITY)
 
 # Run one bench at one corner, then list the codes of a burst or wake run
-convert wake sleep gain gain_skew ota ota_step bias phasegen subadc ron model: rtl $(LAYOUT) build/extracted/ota.merged.spice
+convert wake sleep gain gain_skew gain_cases ota ota_step bias phasegen subadc ron model: rtl $(LAYOUT) build/extracted/ota.merged.spice
 	@status=0; \
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 || status=$$?; \
 	grep -hs -e '^level' -e '^agree ' build/signoff/leabit.sim.$@/spec/$@/$(CORNER)/post.log \
@@ -89,7 +89,7 @@ flow:
 # it. It takes the corner's block parameters as the model bench does and
 # leaves linearity.txt in its run folder.
 RAMP_CONFIG := build/ramp/ramp.toml
-RAMP_CELLS := "ota", "caparray", "subadc", "bias", "capswitch", "phasegen", "sg13g2_buf_1", "sg13g2_buf_4"
+RAMP_CELLS := "ota", "caparray", "subadc", "bias", "capswitch", "phasegen", "sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_inv_4"
 
 ramp:
 	@mkdir -p $(dir $(RAMP_CONFIG))

@@ -76,6 +76,22 @@ proc params::from_logs {ota_log subadc_log phasegen_log caps_log noise_log} {
     return [list $params $shares]
 }
 
+# Settled gain of the stage at its two residue sizes, from the OTA steps
+# The ota_step bench prints OTA1's signed errors, then OTA2's, for residues of
+# 0.04 V and 0.4 V. The stage's averaged error is OTA1's in A and H plus OTA2's
+# in S.
+proc params::from_step {step_log} {
+    set figures [spice::figures $step_log]
+    set params [dict create]
+    dict set params gain_small_mv [spice::values $figures step_small_mv 1]
+    dict set params gain_large_mv [spice::values $figures step_large_mv 1]
+    foreach size {small large} {
+        lassign [spice::values $figures err_${size}_signed_pct 2] ota1 ota2
+        dict set params gain_${size}_pct [expr {$ota1 + $ota2}]
+    }
+    return $params
+}
+
 # Run the blocks at the corner and write the parameter file
 proc params::main {argv} {
     global env
@@ -101,6 +117,8 @@ proc params::main {argv} {
         lappend logs [spice::run $name $source $dir]
     }
     lassign [from_logs {*}$logs] params shares
+    set step [spice::run ota_step tb/ota_step.sp $dir]
+    set params [dict merge $params [from_step $step]]
 
     # Write the parameter file
     set file [open $output w]

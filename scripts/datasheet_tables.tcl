@@ -348,6 +348,7 @@ set bench_sources {
     sleep     "extracted core"
     gain      "extracted core"
     gain_skew "extracted core"
+    gain_cases "extracted core"
     ota       "extracted core"
     ota_step  "extracted core"
     bias      "extracted core"

@@ -285,7 +285,11 @@ let e2 = max(abs(e2_large), abs(e2_small))
 let v1 = 1e6*(o1_1 + o1_2 + o1_3 + o1_4)/4
 let v2 = 1e6*(o2_1 + o2_2 + o2_3 + o2_4)/4
 
-* Print OTA1, then OTA2
+* Print the sizes, then OTA1 and OTA2
+let size_small = 1000*small
+let size_large = 1000*large
+echo "step_small_mv = $&size_small"
+echo "step_large_mv = $&size_large"
 echo "i_cascode_rest_ua = $&rest1"
 echo "i_cascode_min_ua = $&lo1"
 echo "err_large_signed_pct = $&e1_large"

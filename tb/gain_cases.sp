@@ -1,0 +1,5 @@
+* Residue stage gain, every case
+
+.include tb/gain_cases.inc
+
+.end
