@@ -2,36 +2,45 @@
 .subckt ota vdd vss inp inn outp outn vcm vbn vbnc vbp vbpc vcmfb cf1 cf1b cf2 cf2b init initb pd
 
 * Steer the tail current
-xmt tail vbn vss vss sg13_lv_nmos w=64u l=0.3u ng=16 $ 160 uA, VDSAT below the 0.17 V left at slow_cold
-xm1 fp inp tail vss sg13_lv_nmos w=60u l=0.5u ng=12 $ gm/Id near 20 for the UGB, L of 0.5 um for gain
-xm2 fn inn tail vss sg13_lv_nmos w=60u l=0.5u ng=12
+xmt tail vbn vss vss sg13_lv_nmos w=38.4u l=0.3u ng=12 $ 100 uA, VDSAT below the 0.17 V left at slow_cold
+xm1 fp inp tail vss sg13_lv_nmos w=80u l=0.4u ng=16 $ gm/Id near 24, so the smaller tail keeps most of the gm
+xm2 fn inn tail vss sg13_lv_nmos w=80u l=0.4u ng=16
 
 * Source the fold nodes
-xsp fp vbp vdd vdd sg13_lv_pmos w=70u l=0.3u ng=14 $ 150 uA at 2 uA/um, the density of the bias diode
-xsn fn vbp vdd vdd sg13_lv_pmos w=70u l=0.3u ng=14
+xsp fp vbp vdd vdd sg13_lv_pmos w=80u l=0.3u ng=16 $ 157 uA, over 1.3 times the tail at every corner, so no cascode cuts off while slewing
+xsn fn vbp vdd vdd sg13_lv_pmos w=80u l=0.3u ng=16
 
 * Cascode the outputs
-xcpp outp gpp fp vdd sg13_lv_pmos w=120u l=0.3u ng=24 $ weak inversion, VDSAT near 145 mV at 85 C for 0.8 V out at 1.14 V
+xcpp outp gpp fp vdd sg13_lv_pmos w=120u l=0.3u ng=24 $ weak inversion, VDSAT near 160 mV at 85 C for 0.8 V out at 1.14 V
 xcpn outn gpn fn vdd sg13_lv_pmos w=120u l=0.3u ng=24
 xcnp outp gnp sp vss sg13_lv_nmos w=100u l=0.5u ng=20 $ low VGS leaves VSD for the booster pair
 xcnn outn gnn sn vss sg13_lv_nmos w=100u l=0.5u ng=20
 
 * Sink under common-mode control
-xkp sp cmc vss vss sg13_lv_nmos w=32u l=0.5u ng=8 $ small gate, so cmc keeps most of the sensed swing
-xkn sn cmc vss vss sg13_lv_nmos w=32u l=0.5u ng=8
+xkp sp cmc vss vss sg13_lv_nmos w=64u l=0.5u ng=16 $ the density of the CMFB replica in the bias
+xkn sn cmc vss vss sg13_lv_nmos w=64u l=0.5u ng=16
+
+* Bias the booster mirror cascodes
+xbcp vbc vbp vdd vdd sg13_lv_pmos w=2u l=0.3u ng=2 $ 4 uA
+xbcn vbc vbc vss vss sg13_lv_nmos w=1u l=3u ng=2 $ long, one cascode VGS and a mirror VDSAT
 
 * Boost the NMOS cascodes
 * Each PMOS pair compares a sink drain with vbnc and drives the cascode gate.
-xbnt1 bnsp vbp vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4 $ 40 uA, so the booster stays fast with wcs resistors
-xbn1p gnp sp bnsp vdd sg13_lv_pmos w=40u l=1u ng=8 $ weak inversion, and VSG above the cascode VGS
-xbn2p bndp vbnc bnsp vdd sg13_lv_pmos w=40u l=1u ng=8
-xbnmdp bndp bndp vss vss sg13_lv_nmos w=24u l=4u ng=2 $ long for booster gain, the NMOS ro limits it
-xbnmop gnp bndp vss vss sg13_lv_nmos w=24u l=4u ng=2
-xbnt2 bnsn vbp vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4
-xbn1n gnn sn bnsn vdd sg13_lv_pmos w=40u l=1u ng=8
-xbn2n bndn vbnc bnsn vdd sg13_lv_pmos w=40u l=1u ng=8
-xbnmdn bndn bndn vss vss sg13_lv_nmos w=24u l=4u ng=2
-xbnmon gnn bndn vss vss sg13_lv_nmos w=24u l=4u ng=2
+* Only the output side of each booster mirror is cascoded. A cascode on the
+* diode side left no room for the cascode VDSAT at fast_hot, so the two mirror
+* sides sit at different VDS and each booster carries a small offset.
+xbnt1 bnsp vbp vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3 $ 34 uA, crossover above the loop crossover
+xbn1p gnp sp bnsp vdd sg13_lv_pmos w=20u l=0.5u ng=4 $ VSG above the cascode VGS
+xbn2p bndp vbnc bnsp vdd sg13_lv_pmos w=20u l=0.5u ng=4
+xbnmdp bndp bndp vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ short, so its pole sits near 800 MHz
+xbncop gnp vbc bnop vss sg13_lv_nmos w=10u l=0.5u ng=2 $ the cascode gives the booster gain, so the mirror can be short
+xbnmop bnop bndp vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xbnt2 bnsn vbp vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3
+xbn1n gnn sn bnsn vdd sg13_lv_pmos w=20u l=0.5u ng=4
+xbn2n bndn vbnc bnsn vdd sg13_lv_pmos w=20u l=0.5u ng=4
+xbnmdn bndn bndn vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xbncon gnn vbc bnon vss sg13_lv_nmos w=10u l=0.5u ng=2
+xbnmon bnon bndn vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 
 * Shift the fold nodes and vbpc down
 * The PMOS pair of the booster needs its inputs near 0.5 V, so followers with a
@@ -42,19 +51,27 @@ xfkp fpl vbn vss vss sg13_lv_nmos w=8u l=0.3u ng=4 $ tail density
 xfsn vdd fn fnl vss sg13_lv_nmos w=4u l=2u ng=4
 xfkn fnl vbn vss vss sg13_lv_nmos w=8u l=0.3u ng=4
 xfsr vdd vbpc vbpcl vss sg13_lv_nmos w=2u l=2u ng=2 $ half the follower at half the current, fingers as wide as xfsp's
-xfkr vbpcl vbn vss vss sg13_lv_nmos w=4u l=0.3u ng=2
+xfkr vbpcl vbn vss vss sg13_lv_nmos w=4.2u l=0.3u ng=2 $ 5 % over half of xfkp, see below
 
 * Boost the PMOS cascodes
-xbpt1 bpsp vbp vdd vdd sg13_lv_pmos w=32u l=0.3u ng=8 $ 68 uA, booster UGB above the loop crossover with wcs resistors
-xbp1p gpp fpl bpsp vdd sg13_lv_pmos w=10u l=0.5u ng=2 $ small gate on the follower output
-xbp2p bpdp vbpcl bpsp vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xbpmdp bpdp bpdp vss vss sg13_lv_nmos w=24u l=4u ng=2
-xbpmop gpp bpdp vss vss sg13_lv_nmos w=24u l=4u ng=2
-xbpt2 bpsn vbp vdd vdd sg13_lv_pmos w=32u l=0.3u ng=8
-xbp1n gpn fnl bpsn vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xbp2n bpdn vbpcl bpsn vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xbpmdn bpdn bpdn vss vss sg13_lv_nmos w=24u l=4u ng=2
-xbpmon gpn bpdn vss vss sg13_lv_nmos w=24u l=4u ng=2
+* The mirror offset of these boosters lifts the fold nodes by about 12 mV, so
+* xfkr draws 5 % more than half of xfkp and shifts vbpcl down to match.
+xbpt1 bpsp vbp vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3 $ 34 uA
+xbp1p gpp fpl bpsp vdd sg13_lv_pmos w=30u l=0.3u ng=6 $ weak inversion, a low VSG leaves the tail its VDSAT at slow_cold
+xbp2p bpdp vbpcl bpsp vdd sg13_lv_pmos w=30u l=0.3u ng=6
+xbpmdp bpdp bpdp vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ as the NMOS booster's mirror
+xbpcop gpp vbc bpop vss sg13_lv_nmos w=10u l=0.5u ng=2
+xbpmop bpop bpdp vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xbpt2 bpsn vbp vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3
+xbp1n gpn fnl bpsn vdd sg13_lv_pmos w=30u l=0.3u ng=6
+xbp2n bpdn vbpcl bpsn vdd sg13_lv_pmos w=30u l=0.3u ng=6
+xbpmdn bpdn bpdn vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xbpcon gpn vbc bpon vss sg13_lv_nmos w=10u l=0.5u ng=2
+xbpmon bpon bpdn vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+
+* Compensate the NMOS boosters
+xcgp gnp vss cap_cmim w=8u l=8u $ about 100 fF against the 0.13 pF of cascode gate
+xcgn gnn vss cap_cmim w=8u l=8u
 
 * Sense the output common mode
 xcmp outp cmc cap_cmim w=8u l=8u $ about 100 fF

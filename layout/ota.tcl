@@ -21,27 +21,32 @@ proc round5 {v} {
 # name type w l fingers instances drain gate source
 # w is the width of one finger. Split devices are placed as separate instances.
 set devices {
-    xmt   n 4    0.3  8  2 tail vbn vss
-    xm1   n 5    0.5  6  2 fp inp tail
-    xm2   n 5    0.5  6  2 fn inn tail
+    xmt   n 3.2  0.3  6  2 tail vbn vss
+    xm1   n 5    0.4  8  2 fp inp tail
+    xm2   n 5    0.4  8  2 fn inn tail
     xcnp  n 5    0.5  10 2 outp gnp sp
     xcnn  n 5    0.5  10 2 outn gnn sn
-    xkp   n 4    0.5  4  2 sp cmc vss
-    xkn   n 4    0.5  4  2 sn cmc vss
-    xbnmdp n 12  4    2  1 bndp bndp vss
-    xbnmop n 12  4    2  1 gnp bndp vss
-    xbnmdn n 12  4    2  1 bndn bndn vss
-    xbnmon n 12  4    2  1 gnn bndn vss
-    xbpmdp n 12  4    2  1 bpdp bpdp vss
-    xbpmop n 12  4    2  1 gpp bpdp vss
-    xbpmdn n 12  4    2  1 bpdn bpdn vss
-    xbpmon n 12  4    2  1 gpn bpdn vss
+    xkp   n 4    0.5  8  2 sp cmc vss
+    xkn   n 4    0.5  8  2 sn cmc vss
+    xbnmdp n 5   0.5  2  1 bndp bndp vss
+    xbncop n 5   0.5  2  1 gnp vbc bnop
+    xbnmop n 5   0.5  2  1 bnop bndp vss
+    xbnmdn n 5   0.5  2  1 bndn bndn vss
+    xbncon n 5   0.5  2  1 gnn vbc bnon
+    xbnmon n 5   0.5  2  1 bnon bndn vss
+    xbpmdp n 5   0.5  2  1 bpdp bpdp vss
+    xbpcop n 5   0.5  2  1 gpp vbc bpop
+    xbpmop n 5   0.5  2  1 bpop bpdp vss
+    xbpmdn n 5   0.5  2  1 bpdn bpdn vss
+    xbpcon n 5   0.5  2  1 gpn vbc bpon
+    xbpmon n 5   0.5  2  1 bpon bpdn vss
+    xbcn  n 0.5  3    2  1 vbc vbc vss
     xfsp  n 1    2    4  1 vdd fp fpl
     xfkp  n 2    0.3  4  1 fpl vbn vss
     xfsn  n 1    2    4  1 vdd fn fnl
     xfkn  n 2    0.3  4  1 fnl vbn vss
     xfsr  n 1    2    2  1 vdd vbpc vbpcl
-    xfkr  n 2    0.3  2  1 vbpcl vbn vss
+    xfkr  n 2.1  0.3  2  1 vbpcl vbn vss
     xr1tpn n 0.5 0.13 2  1 rtp cf1 vcm
     xr1bpn n 0.5 0.13 2  1 rbp cf1 vcmfb
     xr1tnn n 0.5 0.13 2  1 rtn cf1 vcm
@@ -60,22 +65,23 @@ set devices {
     xzcm  n 0.5  0.13 2  1 cmc pd vss
     xzgnp n 0.5  0.13 2  1 gnp pd vss
     xzgnn n 0.5  0.13 2  1 gnn pd vss
-    xsp   p 5    0.3  7  2 fp vbp vdd
-    xsn   p 5    0.3  7  2 fn vbp vdd
+    xsp   p 5    0.3  8  2 fp vbp vdd
+    xsn   p 5    0.3  8  2 fn vbp vdd
     xcpp  p 5    0.3  12 2 outp gpp fp
     xcpn  p 5    0.3  12 2 outn gpn fn
-    xbnt1 p 5    0.3  4  1 bnsp vbp vdd
-    xbn1p p 5    1    8  1 gnp sp bnsp
-    xbn2p p 5    1    8  1 bndp vbnc bnsp
-    xbnt2 p 5    0.3  4  1 bnsn vbp vdd
-    xbn1n p 5    1    8  1 gnn sn bnsn
-    xbn2n p 5    1    8  1 bndn vbnc bnsn
-    xbpt1 p 4    0.3  8  1 bpsp vbp vdd
-    xbp1p p 5    0.5  2  1 gpp fpl bpsp
-    xbp2p p 5    0.5  2  1 bpdp vbpcl bpsp
-    xbpt2 p 4    0.3  8  1 bpsn vbp vdd
-    xbp1n p 5    0.5  2  1 gpn fnl bpsn
-    xbp2n p 5    0.5  2  1 bpdn vbpcl bpsn
+    xbnt1 p 5    0.3  3  1 bnsp vbp vdd
+    xbn1p p 5    0.5  4  1 gnp sp bnsp
+    xbn2p p 5    0.5  4  1 bndp vbnc bnsp
+    xbnt2 p 5    0.3  3  1 bnsn vbp vdd
+    xbn1n p 5    0.5  4  1 gnn sn bnsn
+    xbn2n p 5    0.5  4  1 bndn vbnc bnsn
+    xbpt1 p 5    0.3  3  1 bpsp vbp vdd
+    xbp1p p 5    0.3  6  1 gpp fpl bpsp
+    xbp2p p 5    0.3  6  1 bpdp vbpcl bpsp
+    xbpt2 p 5    0.3  3  1 bpsn vbp vdd
+    xbp1n p 5    0.3  6  1 gpn fnl bpsn
+    xbp2n p 5    0.3  6  1 bpdn vbpcl bpsn
+    xbcp  p 1    0.3  2  1 vbc vbp vdd
     xr1tpp p 0.5 0.13 2  1 rtp cf1b vcm
     xr1bpp p 0.5 0.13 2  1 rbp cf1b vcmfb
     xr1tnp p 0.5 0.13 2  1 rtn cf1b vcm
@@ -98,13 +104,14 @@ set devices {
 set rows {
     {xmt.0 xm1.0 xm2.0 xm2.1 xm1.1 xmt.1}
     {xcnp.0 xcnn.0 xkp.0 xkn.0 xkn.1 xkp.1 xcnn.1 xcnp.1}
-    {xbnmop.0 xbnmdp.0 xbpmop.0 xbpmdp.0 xbpmdn.0 xbpmon.0 xbnmdn.0 xbnmon.0}
+    {xbnmop.0 xbncop.0 xbnmdp.0 xbpmop.0 xbpcop.0 xbpmdp.0 xbcn.0
+     xbpmdn.0 xbpcon.0 xbpmon.0 xbnmdn.0 xbncon.0 xbnmon.0}
     {xfkp.0 xfsp.0 xfkr.0 xfsr.0 xfsn.0 xfkn.0}
     {xr1tpn.0 xr1bpn.0 xr2tpn.0 xr2bpn.0 xi1tpn.0 xi1bpn.0 xipn.0 xzgnp.0 xzcm.0 xicn.0
      xzgnn.0 xinn.0 xi1bnn.0 xi1tnn.0 xr2bnn.0 xr2tnn.0 xr1bnn.0 xr1tnn.0}
     {xsp.0 xsn.0 xsn.1 xsp.1}
     {xcpp.0 xcpn.0 xcpn.1 xcpp.1}
-    {xbnt1.0 xbn1p.0 xbn2p.0 xbn2n.0 xbn1n.0 xbnt2.0}
+    {xbnt1.0 xbn1p.0 xbn2p.0 xbcp.0 xbn2n.0 xbn1n.0 xbnt2.0}
     {xbpt1.0 xbp1p.0 xbp2p.0 xbp2n.0 xbp1n.0 xbpt2.0}
     {xr1tpp.0 xr1bpp.0 xr2tpp.0 xr2bpp.0 xi1tpp.0 xi1bpp.0 xipp.0 xicp.0
      xinp.0 xi1bnp.0 xi1tnp.0 xr2bnp.0 xr2tnp.0 xr1bnp.0 xr1tnp.0}
@@ -112,10 +119,12 @@ set rows {
 
 # Capacitors: name width top-plate bottom-plate
 set capacitors {
+    xcgp 8 gnp vss
     xcsp 4 rtp rbp
     xcmp 8 outp cmc
     xcmn 8 outn cmc
     xcsn 4 rtn rbn
+    xcgn 8 gnn vss
 }
 
 set ports {vdd vss inp inn outp outn vcm vbn vbnc vbp vbpc vcmfb cf1 cf1b cf2 cf2b init initb pd}
