@@ -2,23 +2,23 @@
 .subckt ota vdd vss inp inn outp outn vcm vbn vbnc vbp vbpc vcmfb cf1 cf1b cf2 cf2b init initb pd
 
 * Steer the tail current
-xmt tail vbn vss vss sg13_lv_nmos w=38.4u l=0.3u ng=12 $ 100 uA, VDSAT below the 0.17 V left at slow_cold
-xm1 fp inp tail vss sg13_lv_nmos w=80u l=0.4u ng=16 $ gm/Id near 24, so the smaller tail keeps most of the gm
-xm2 fn inn tail vss sg13_lv_nmos w=80u l=0.4u ng=16
+xmt tail vbn vss vss sg13_lv_nmos w=64u l=0.3u ng=16 $ 160 uA, VDSAT below the 0.17 V left at slow_cold
+xm1 fp inp tail vss sg13_lv_nmos w=60u l=0.5u ng=12 $ gm/Id near 20 for the UGB, L of 0.5 um for gain
+xm2 fn inn tail vss sg13_lv_nmos w=60u l=0.5u ng=12
 
 * Source the fold nodes
-xsp fp vbp vdd vdd sg13_lv_pmos w=80u l=0.3u ng=16 $ 157 uA, over 1.3 times the tail at every corner, so no cascode cuts off while slewing
-xsn fn vbp vdd vdd sg13_lv_pmos w=80u l=0.3u ng=16
+xsp fp vbp vdd vdd sg13_lv_pmos w=70u l=0.3u ng=14 $ 150 uA at 2 uA/um, the density of the bias diode
+xsn fn vbp vdd vdd sg13_lv_pmos w=70u l=0.3u ng=14
 
 * Cascode the outputs
-xcpp outp gpp fp vdd sg13_lv_pmos w=120u l=0.3u ng=24 $ weak inversion, VDSAT near 160 mV at 85 C for 0.8 V out at 1.14 V
+xcpp outp gpp fp vdd sg13_lv_pmos w=120u l=0.3u ng=24 $ weak inversion, VDSAT near 145 mV at 85 C for 0.8 V out at 1.14 V
 xcpn outn gpn fn vdd sg13_lv_pmos w=120u l=0.3u ng=24
 xcnp outp gnp sp vss sg13_lv_nmos w=100u l=0.5u ng=20 $ low VGS leaves VSD for the booster pair
 xcnn outn gnn sn vss sg13_lv_nmos w=100u l=0.5u ng=20
 
 * Sink under common-mode control
-xkp sp cmc vss vss sg13_lv_nmos w=64u l=0.5u ng=16 $ the density of the CMFB replica in the bias
-xkn sn cmc vss vss sg13_lv_nmos w=64u l=0.5u ng=16
+xkp sp cmc vss vss sg13_lv_nmos w=32u l=0.5u ng=8 $ small gate, so cmc keeps most of the sensed swing
+xkn sn cmc vss vss sg13_lv_nmos w=32u l=0.5u ng=8
 
 * Bias the booster mirror cascodes
 xbcp vbc vbp vdd vdd sg13_lv_pmos w=2u l=0.3u ng=2 $ 4 uA
@@ -29,7 +29,7 @@ xbcn vbc vbc vss vss sg13_lv_nmos w=1u l=3u ng=2 $ long, one cascode VGS and a m
 * Only the output side of each booster mirror is cascoded. A cascode on the
 * diode side left no room for the cascode VDSAT at fast_hot, so the two mirror
 * sides sit at different VDS and each booster carries a small offset.
-xbnt1 bnsp vbp vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3 $ 34 uA, crossover above the loop crossover
+xbnt1 bnsp vbp vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3 $ 34 uA, crossover near twice the loop crossover
 xbn1p gnp sp bnsp vdd sg13_lv_pmos w=20u l=0.5u ng=4 $ VSG above the cascode VGS
 xbn2p bndp vbnc bnsp vdd sg13_lv_pmos w=20u l=0.5u ng=4
 xbnmdp bndp bndp vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ short, so its pole sits near 800 MHz
@@ -56,22 +56,18 @@ xfkr vbpcl vbn vss vss sg13_lv_nmos w=4.2u l=0.3u ng=2 $ 5 % over half of xfkp, 
 * Boost the PMOS cascodes
 * The mirror offset of these boosters lifts the fold nodes by about 12 mV, so
 * xfkr draws 5 % more than half of xfkp and shifts vbpcl down to match.
-xbpt1 bpsp vbp vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3 $ 34 uA
+xbpt1 bpsp vbp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2 $ 22 uA, crossover near 100 MHz below the follower poles
 xbp1p gpp fpl bpsp vdd sg13_lv_pmos w=30u l=0.3u ng=6 $ weak inversion, a low VSG leaves the tail its VDSAT at slow_cold
 xbp2p bpdp vbpcl bpsp vdd sg13_lv_pmos w=30u l=0.3u ng=6
 xbpmdp bpdp bpdp vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ as the NMOS booster's mirror
 xbpcop gpp vbc bpop vss sg13_lv_nmos w=10u l=0.5u ng=2
 xbpmop bpop bpdp vss vss sg13_lv_nmos w=10u l=0.5u ng=2
-xbpt2 bpsn vbp vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3
+xbpt2 bpsn vbp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2
 xbp1n gpn fnl bpsn vdd sg13_lv_pmos w=30u l=0.3u ng=6
 xbp2n bpdn vbpcl bpsn vdd sg13_lv_pmos w=30u l=0.3u ng=6
 xbpmdn bpdn bpdn vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 xbpcon gpn vbc bpon vss sg13_lv_nmos w=10u l=0.5u ng=2
 xbpmon bpon bpdn vss vss sg13_lv_nmos w=10u l=0.5u ng=2
-
-* Compensate the NMOS boosters
-xcgp gnp vss cap_cmim w=8u l=8u $ about 100 fF against the 0.13 pF of cascode gate
-xcgn gnn vss cap_cmim w=8u l=8u
 
 * Sense the output common mode
 xcmp outp cmc cap_cmim w=8u l=8u $ about 100 fF

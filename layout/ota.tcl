@@ -21,13 +21,13 @@ proc round5 {v} {
 # name type w l fingers instances drain gate source
 # w is the width of one finger. Split devices are placed as separate instances.
 set devices {
-    xmt   n 3.2  0.3  6  2 tail vbn vss
-    xm1   n 5    0.4  8  2 fp inp tail
-    xm2   n 5    0.4  8  2 fn inn tail
+    xmt   n 4    0.3  8  2 tail vbn vss
+    xm1   n 5    0.5  6  2 fp inp tail
+    xm2   n 5    0.5  6  2 fn inn tail
     xcnp  n 5    0.5  10 2 outp gnp sp
     xcnn  n 5    0.5  10 2 outn gnn sn
-    xkp   n 4    0.5  8  2 sp cmc vss
-    xkn   n 4    0.5  8  2 sn cmc vss
+    xkp   n 4    0.5  4  2 sp cmc vss
+    xkn   n 4    0.5  4  2 sn cmc vss
     xbnmdp n 5   0.5  2  1 bndp bndp vss
     xbncop n 5   0.5  2  1 gnp vbc bnop
     xbnmop n 5   0.5  2  1 bnop bndp vss
@@ -65,8 +65,8 @@ set devices {
     xzcm  n 0.5  0.13 2  1 cmc pd vss
     xzgnp n 0.5  0.13 2  1 gnp pd vss
     xzgnn n 0.5  0.13 2  1 gnn pd vss
-    xsp   p 5    0.3  8  2 fp vbp vdd
-    xsn   p 5    0.3  8  2 fn vbp vdd
+    xsp   p 5    0.3  7  2 fp vbp vdd
+    xsn   p 5    0.3  7  2 fn vbp vdd
     xcpp  p 5    0.3  12 2 outp gpp fp
     xcpn  p 5    0.3  12 2 outn gpn fn
     xbnt1 p 5    0.3  3  1 bnsp vbp vdd
@@ -75,10 +75,10 @@ set devices {
     xbnt2 p 5    0.3  3  1 bnsn vbp vdd
     xbn1n p 5    0.5  4  1 gnn sn bnsn
     xbn2n p 5    0.5  4  1 bndn vbnc bnsn
-    xbpt1 p 5    0.3  3  1 bpsp vbp vdd
+    xbpt1 p 5    0.3  2  1 bpsp vbp vdd
     xbp1p p 5    0.3  6  1 gpp fpl bpsp
     xbp2p p 5    0.3  6  1 bpdp vbpcl bpsp
-    xbpt2 p 5    0.3  3  1 bpsn vbp vdd
+    xbpt2 p 5    0.3  2  1 bpsn vbp vdd
     xbp1n p 5    0.3  6  1 gpn fnl bpsn
     xbp2n p 5    0.3  6  1 bpdn vbpcl bpsn
     xbcp  p 1    0.3  2  1 vbc vbp vdd
@@ -100,18 +100,19 @@ set devices {
 }
 
 # Rows from the bottom up
-# Matched pairs are split in two and placed A B B A about the row centre.
+# Matched pairs are split in two and placed A B B A about the row centre. Each
+# booster sits next to the cascodes it drives, which keeps its output short.
 set rows {
     {xmt.0 xm1.0 xm2.0 xm2.1 xm1.1 xmt.1}
     {xcnp.0 xcnn.0 xkp.0 xkn.0 xkn.1 xkp.1 xcnn.1 xcnp.1}
-    {xbnmop.0 xbncop.0 xbnmdp.0 xbpmop.0 xbpcop.0 xbpmdp.0 xbcn.0
-     xbpmdn.0 xbpcon.0 xbpmon.0 xbnmdn.0 xbncon.0 xbnmon.0}
+    {xbnt1.0 xbn1p.0 xbn2p.0 xbcp.0 xbn2n.0 xbn1n.0 xbnt2.0}
+    {xbnmop.0 xbncop.0 xbnmdp.0 xbcn.0 xbnmdn.0 xbncon.0 xbnmon.0}
     {xfkp.0 xfsp.0 xfkr.0 xfsr.0 xfsn.0 xfkn.0}
     {xr1tpn.0 xr1bpn.0 xr2tpn.0 xr2bpn.0 xi1tpn.0 xi1bpn.0 xipn.0 xzgnp.0 xzcm.0 xicn.0
      xzgnn.0 xinn.0 xi1bnn.0 xi1tnn.0 xr2bnn.0 xr2tnn.0 xr1bnn.0 xr1tnn.0}
     {xsp.0 xsn.0 xsn.1 xsp.1}
     {xcpp.0 xcpn.0 xcpn.1 xcpp.1}
-    {xbnt1.0 xbn1p.0 xbn2p.0 xbcp.0 xbn2n.0 xbn1n.0 xbnt2.0}
+    {xbpmop.0 xbpcop.0 xbpmdp.0 xbpmdn.0 xbpcon.0 xbpmon.0}
     {xbpt1.0 xbp1p.0 xbp2p.0 xbp2n.0 xbp1n.0 xbpt2.0}
     {xr1tpp.0 xr1bpp.0 xr2tpp.0 xr2bpp.0 xi1tpp.0 xi1bpp.0 xipp.0 xicp.0
      xinp.0 xi1bnp.0 xi1tnp.0 xr2bnp.0 xr2tnp.0 xr1bnp.0 xr1tnp.0}
@@ -119,12 +120,10 @@ set rows {
 
 # Capacitors: name width top-plate bottom-plate
 set capacitors {
-    xcgp 8 gnp vss
     xcsp 4 rtp rbp
     xcmp 8 outp cmc
     xcmn 8 outn cmc
     xcsn 4 rtn rbn
-    xcgn 8 gnn vss
 }
 
 set ports {vdd vss inp inn outp outn vcm vbn vbnc vbp vbpc vcmfb cf1 cf1b cf2 cf2b init initb pd}

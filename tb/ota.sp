@@ -122,24 +122,24 @@ eg1n cg1n 0 vbn 0 1
 eg1p cg1p 0 vbp 0 1
 et1 ct1 0 xota1.tail 0 1
 vit1 ct1 dt1 0
-xrt1 dt1 cg1n 0 0 sg13_lv_nmos w=38.4u l=0.3u ng=12
+xrt1 dt1 cg1n 0 0 sg13_lv_nmos w=64u l=0.3u ng=16
 ef1p cf1p 0 xota1.fp 0 1
 vif1p df1p cf1p 0
-xrs1p df1p cg1p vdd vdd sg13_lv_pmos w=80u l=0.3u ng=16
+xrs1p df1p cg1p vdd vdd sg13_lv_pmos w=70u l=0.3u ng=14
 ef1n cf1n 0 xota1.fn 0 1
 vif1n df1n cf1n 0
-xrs1n df1n cg1p vdd vdd sg13_lv_pmos w=80u l=0.3u ng=16
+xrs1n df1n cg1p vdd vdd sg13_lv_pmos w=70u l=0.3u ng=14
 eg2n cg2n 0 vbn 0 1
 eg2p cg2p 0 vbp 0 1
 et2 ct2 0 xota2.tail 0 1
 vit2 ct2 dt2 0
-xrt2 dt2 cg2n 0 0 sg13_lv_nmos w=38.4u l=0.3u ng=12
+xrt2 dt2 cg2n 0 0 sg13_lv_nmos w=64u l=0.3u ng=16
 ef2p cf2p 0 xota2.fp 0 1
 vif2p df2p cf2p 0
-xrs2p df2p cg2p vdd vdd sg13_lv_pmos w=80u l=0.3u ng=16
+xrs2p df2p cg2p vdd vdd sg13_lv_pmos w=70u l=0.3u ng=14
 ef2n cf2n 0 xota2.fn 0 1
 vif2n df2n cf2n 0
-xrs2n df2n cg2p vdd vdd sg13_lv_pmos w=80u l=0.3u ng=16
+xrs2n df2n cg2p vdd vdd sg13_lv_pmos w=70u l=0.3u ng=14
 
 * Copy the booster tails
 * Each replica gives the VDSAT of its booster tail at the tail's own VDS.
@@ -148,17 +148,17 @@ xrb1np cb1np cg1p vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3
 eb1nn cb1nn 0 xota1.bnsn 0 1
 xrb1nn cb1nn cg1p vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3
 eb1pp cb1pp 0 xota1.bpsp 0 1
-xrb1pp cb1pp cg1p vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3
+xrb1pp cb1pp cg1p vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2
 eb1pn cb1pn 0 xota1.bpsn 0 1
-xrb1pn cb1pn cg1p vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3
+xrb1pn cb1pn cg1p vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2
 eb2np cb2np 0 xota2.bnsp 0 1
 xrb2np cb2np cg2p vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3
 eb2nn cb2nn 0 xota2.bnsn 0 1
 xrb2nn cb2nn cg2p vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3
 eb2pp cb2pp 0 xota2.bpsp 0 1
-xrb2pp cb2pp cg2p vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3
+xrb2pp cb2pp cg2p vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2
 eb2pn cb2pn 0 xota2.bpsn 0 1
-xrb2pn cb2pn cg2p vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3
+xrb2pn cb2pn cg2p vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2
 
 * Hold the CMFB node at DC
 * The switched-capacitor CMFB has no DC path in .op and .ac. A bench-only servo drives
@@ -185,8 +185,8 @@ vr2 r2 0 dc 0 ac 0
 
 * Break the booster loops
 * Each booster loop is cut at its output, as the common-mode loops are at cmc.
-* The forward half drives the cascode gate and reads the cascode source, and
-* the return half drives the cascode source and reads the booster output. Each
+* The forward half drives the cascode gate and reads the booster input, and
+* the return half drives the booster input and reads the booster output. Each
 * 1 F coupling is 1 aF while unused.
 vbs1 bs1 0 dc 0 ac 0
 cb1gnp xota1.gnp bs1 1e-18
@@ -476,8 +476,10 @@ alter vr2 acmag=0
 * Break each booster loop at its output
 * Both OTAs run together, one booster of each at a time. The NMOS boosters
 * drive gnp and gnn from sp and sn, and the PMOS boosters drive gpp and gpn
-* from fp and fn through the followers. A loop that never crosses 0 dB gives
-* a margin of 0 deg, which fails.
+* from the follower outputs fpl and fnl. The PMOS loops are cut there rather
+* than at the fold nodes, because a driven fold node reaches the booster
+* output through the cascode's gate capacitance and reads as a loop of its own.
+* A loop that never crosses 0 dB gives a margin of 0 deg, which fails.
 set outputs = ( gnp gnn gpp gpn )
 set inputs = ( sp sn fpl fnl )
 set bfc_1 = ( ) bfc_2 = ( ) bpm_1 = ( ) bpm_2 = ( )
