@@ -30,8 +30,8 @@ settling term in the stage, as the note `ota-booster-current` found.
 The PMOS booster loops are now cut at the follower outputs (fpl, fnl), which
 are the booster inputs and couple little back. The NMOS boosters keep no
 capacitor, so that the stage settles. On the extracted OTA the `ota` bench
-gives the PMOS boosters 61.0 deg to 62.9 deg and the NMOS boosters 55.0 deg
-to 60.5 deg at typical, slow_cold and fast_hot, so the row stands in
-`signoff/pending`. In the closed loop the cascode source follows its gate,
+gives the PMOS boosters 60.5 deg to 63.1 deg and the NMOS boosters 53.9 deg
+to 60.6 deg over typical, slow_cold, fast_hot and the crossings fast_wcs and
+slow_bcs, so the row stands in `signoff/pending`. In the closed loop the cascode source follows its gate,
 which bootstraps much of the gate-source capacitance, so the NMOS figure is
 likely pessimistic. No bench shows that yet.
