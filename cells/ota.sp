@@ -29,13 +29,13 @@ xbcn vbc vbc vss vss sg13_lv_nmos w=1u l=3u ng=2 $ long, one cascode VGS and a m
 * Only the output side of each booster mirror is cascoded. A cascode on the
 * diode side left no room for the cascode VDSAT at fast_hot, so the two mirror
 * sides sit at different VDS and each booster carries a small offset.
-xbnt1 bnsp vbp vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3 $ 34 uA, crossover near twice the loop crossover
+xbnt1 bnsp vbp vdd vdd sg13_lv_pmos w=30u l=0.3u ng=6 $ 68 uA, crossover near twice the loop crossover with xcgp
 xbn1p gnp sp bnsp vdd sg13_lv_pmos w=20u l=0.5u ng=4 $ VSG above the cascode VGS
 xbn2p bndp vbnc bnsp vdd sg13_lv_pmos w=20u l=0.5u ng=4
 xbnmdp bndp bndp vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ short, so its pole sits near 800 MHz
 xbncop gnp vbc bnop vss sg13_lv_nmos w=10u l=0.5u ng=2 $ the cascode gives the booster gain, so the mirror can be short
 xbnmop bnop bndp vss vss sg13_lv_nmos w=10u l=0.5u ng=2
-xbnt2 bnsn vbp vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3
+xbnt2 bnsn vbp vdd vdd sg13_lv_pmos w=30u l=0.3u ng=6
 xbn1n gnn sn bnsn vdd sg13_lv_pmos w=20u l=0.5u ng=4
 xbn2n bndn vbnc bnsn vdd sg13_lv_pmos w=20u l=0.5u ng=4
 xbnmdn bndn bndn vss vss sg13_lv_nmos w=10u l=0.5u ng=2
@@ -68,6 +68,10 @@ xbp2n bpdn vbpcl bpsn vdd sg13_lv_pmos w=30u l=0.3u ng=6
 xbpmdn bpdn bpdn vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 xbpcon gpn vbc bpon vss sg13_lv_nmos w=10u l=0.5u ng=2
 xbpmon bpon bpdn vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+
+* Compensate the NMOS boosters
+xcgp gnp vss cap_cmim w=9u l=9u $ about 125 fF against the 0.13 pF of cascode gate
+xcgn gnn vss cap_cmim w=9u l=9u
 
 * Sense the output common mode
 xcmp outp cmc cap_cmim w=8u l=8u $ about 100 fF

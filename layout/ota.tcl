@@ -69,10 +69,10 @@ set devices {
     xsn   p 5    0.3  7  2 fn vbp vdd
     xcpp  p 5    0.3  12 2 outp gpp fp
     xcpn  p 5    0.3  12 2 outn gpn fn
-    xbnt1 p 5    0.3  3  1 bnsp vbp vdd
+    xbnt1 p 5    0.3  6  1 bnsp vbp vdd
     xbn1p p 5    0.5  4  1 gnp sp bnsp
     xbn2p p 5    0.5  4  1 bndp vbnc bnsp
-    xbnt2 p 5    0.3  3  1 bnsn vbp vdd
+    xbnt2 p 5    0.3  6  1 bnsn vbp vdd
     xbn1n p 5    0.5  4  1 gnn sn bnsn
     xbn2n p 5    0.5  4  1 bndn vbnc bnsn
     xbpt1 p 5    0.3  2  1 bpsp vbp vdd
@@ -120,10 +120,12 @@ set rows {
 
 # Capacitors: name width top-plate bottom-plate
 set capacitors {
+    xcgp 9 gnp vss
     xcsp 4 rtp rbp
     xcmp 8 outp cmc
     xcmn 8 outn cmc
     xcsn 4 rtn rbn
+    xcgn 9 gnn vss
 }
 
 set ports {vdd vss inp inn outp outn vcm vbn vbnc vbp vbpc vcmfb cf1 cf1b cf2 cf2b init initb pd}
@@ -372,7 +374,7 @@ set status [catch {
         lappend stubs $xc $xb
         set x [expr {$x + 2 * $half + 3.0}]
     }
-    set ymax [expr {$ycap + 2.5 + 2 * (4 + 0.6) + 1.0}]
+    set ymax [expr {$ycap + 2.5 + 2 * (4.5 + 0.6) + 1.0}]
 
     # Give every net that leaves a row, and every port, an M4 trunk
     # Each trunk runs over the devices near the middle of its terminals, which

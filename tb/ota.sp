@@ -144,17 +144,17 @@ xrs2n df2n cg2p vdd vdd sg13_lv_pmos w=70u l=0.3u ng=14
 * Copy the booster tails
 * Each replica gives the VDSAT of its booster tail at the tail's own VDS.
 eb1np cb1np 0 xota1.bnsp 0 1
-xrb1np cb1np cg1p vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3
+xrb1np cb1np cg1p vdd vdd sg13_lv_pmos w=30u l=0.3u ng=6
 eb1nn cb1nn 0 xota1.bnsn 0 1
-xrb1nn cb1nn cg1p vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3
+xrb1nn cb1nn cg1p vdd vdd sg13_lv_pmos w=30u l=0.3u ng=6
 eb1pp cb1pp 0 xota1.bpsp 0 1
 xrb1pp cb1pp cg1p vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2
 eb1pn cb1pn 0 xota1.bpsn 0 1
 xrb1pn cb1pn cg1p vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2
 eb2np cb2np 0 xota2.bnsp 0 1
-xrb2np cb2np cg2p vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3
+xrb2np cb2np cg2p vdd vdd sg13_lv_pmos w=30u l=0.3u ng=6
 eb2nn cb2nn 0 xota2.bnsn 0 1
-xrb2nn cb2nn cg2p vdd vdd sg13_lv_pmos w=15u l=0.3u ng=3
+xrb2nn cb2nn cg2p vdd vdd sg13_lv_pmos w=30u l=0.3u ng=6
 eb2pp cb2pp 0 xota2.bpsp 0 1
 xrb2pp cb2pp cg2p vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2
 eb2pn cb2pn 0 xota2.bpsn 0 1

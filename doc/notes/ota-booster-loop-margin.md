@@ -25,13 +25,16 @@ cascodes with 125 fF and 45 uA booster tails gave 59 deg at fast_hot
 fold sources of `ota-fold-ratio` attempt 1. Slow boosters leave a slow
 settling term in the stage, as the note `ota-booster-current` found.
 
-## Fix and what remains
+## Fix
 
 The PMOS booster loops are now cut at the follower outputs (fpl, fnl), which
-are the booster inputs and couple little back. The NMOS boosters keep no
-capacitor, so that the stage settles. On the extracted OTA the `ota` bench
-gives the PMOS boosters 60.5 deg to 63.1 deg and the NMOS boosters 53.9 deg
-to 60.6 deg over typical, slow_cold, fast_hot and the crossings fast_wcs and
-slow_bcs, so the row stands in `signoff/pending`. In the closed loop the cascode source follows its gate,
-which bootstraps much of the gate-source capacitance, so the NMOS figure is
-likely pessimistic. No bench shows that yet.
+are the booster inputs and couple little back. The NMOS boosters carry 68 uA
+in their tails instead of 34 uA and about 125 fF on each output, so their
+crossover stays near 100 MHz while the cascode gate is a smaller part of the
+load. With the drawn tail and fold sources, the extracted OTA gives every
+booster loop 60.8 deg to 67.5 deg over typical, slow_cold, fast_hot, ff at
+1.14 V and the crossings fast_wcs and slow_bcs, and `make gain` gives
+0.053 %, 0.118 % and 0.039 % at typical, slow_cold and fast_hot, 0.056 % at
+ff with 1.14 V and 0.050 % at the fast_wcs crossing. In the closed loop the
+cascode source follows its gate, which bootstraps much of the gate-source
+capacitance, so the NMOS figure of this bench is likely pessimistic.

@@ -46,7 +46,8 @@ ff, 1.14 V and 85 C was 66.8 dB, 0.8 dB over its row.
 
 ## What remains
 
-The tail and fold sources keep their sizes. Meeting the row needs about
-60 uA more in each OTA (fold sources near 230 uA against a 173 uA tail), or a
-fold source held in saturation over the corners by the bias, so that a tail
-mirrored from the fold source line keeps a fixed ratio.
+The tail and fold sources keep their sizes. With the 173 uA tail, meeting the
+row needs fold sources near 230 uA, about 180 uA more in each OTA, which is a
+third over its power. The other way is a fold source held in saturation over
+the corners by the bias, so that a tail mirrored from the fold source line
+keeps a fixed ratio and about 1.3 at typical is enough.
