@@ -58,7 +58,7 @@ circuit_plots: rtl build/extracted/ota.merged.spice
 	    slow_cold=$(OTA_AC)/slow_cold/ota_ac.txt fast_hot=$(OTA_AC)/fast_hot/ota_ac.txt
 	signoff sim scripts/plots.toml plot_gain plot_gain_skew --corner typical --out $(PLOTS)/gain
 	tclsh scripts/plot_curves.tcl -run "signoff sim of plot_gain and plot_gain_skew, $(RUN)" \
-	    gain-skew doc/gain-skew.png $(GAIN_RUNS)/plot_gain/typical/run.log $(GAIN_RUNS)/plot_gain_skew/typical/run.log
+	    gain-skew doc/gain-skew.png $(GAIN_RUNS)/plot_gain/typical/command.log $(GAIN_RUNS)/plot_gain_skew/typical/command.log
 
 # Model curves from the runs of make model and make ramp
 # Name the run in MODEL_NAME when the files come from elsewhere.
@@ -89,7 +89,7 @@ flow:
 # it. It takes the corner's block parameters as the model bench does and
 # leaves linearity.txt in its run folder.
 RAMP_CONFIG := build/ramp/ramp.toml
-RAMP_CELLS := "ota", "caparray", "subadc", "bias", "capswitch", "phasegen", "sg13g2_buf_1", "sg13g2_buf_4"
+RAMP_CELLS := "ota", "caparray", "subadc", "bias", "capswitch", "phasegen", "sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_inv_4"
 
 ramp:
 	@mkdir -p $(dir $(RAMP_CONFIG))

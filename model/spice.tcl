@@ -8,8 +8,9 @@ namespace eval spice {
 # Run a deck at the corner and return its log
 # The deck is the bench's own body behind the corner header and the cells, as
 # signoff assembles a plain deck. ngspice runs from the project root, so the
-# decks' includes of cells/residue.sp resolve.
-proc spice::run {name source dir} {
+# decks' includes of cells/residue.sp resolve. The caller names the progress
+# lines.
+proc spice::run {name source dir {caller params}} {
     variable root
     global env
 
@@ -26,7 +27,7 @@ proc spice::run {name source dir} {
     puts $out [join [lrange $lines 1 end] \n]
     close $out
 
-    puts "params: running $source as $deck"
+    puts "$caller: running $source as $deck"
     set here [pwd]
     cd $root
     set failed [catch {exec ngspice -b $deck >& $log} message]
