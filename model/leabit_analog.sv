@@ -30,11 +30,14 @@ module leabit_analog (
   real settle_ns = 0.0, strobe_ns = 0.0;
   real thr_hi_mv = 100.0, thr_lo_mv = -100.0;
   real ktc_uv = 0.0;
+  real gain_small_mv = 80.0, gain_small_pct = 0.0;
+  real gain_large_mv = 360.0, gain_large_pct = 0.0;
+  real extra_small = 0.0, extra_large = 0.0;
   bit  finite_gain = 0;
 
   // Stage state, differential volts
   real sampled;
-  real o1, va, vh, o2;
+  real o1, va, vh, o2, average;
   integer seed = 1;
 
   // Read the parameter file and the seed
@@ -54,7 +57,7 @@ module leabit_analog (
     integer file, count, index;
     string  line, name, extra;
     real    value;
-    bit [24:0] seen;
+    bit [28:0] seen;
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "leabit_analog: cannot open %s", path);
@@ -92,18 +95,28 @@ module leabit_analog (
       else if (name == "thr_hi_mv") begin index = 22; thr_hi_mv = value; end
       else if (name == "thr_lo_mv") begin index = 23; thr_lo_mv = value; end
       else if (name == "ktc_uv")    begin index = 24; ktc_uv = value; end
+      else if (name == "gain_small_mv")  begin index = 25; gain_small_mv = value; end
+      else if (name == "gain_small_pct") begin index = 26; gain_small_pct = value; end
+      else if (name == "gain_large_mv")  begin index = 27; gain_large_mv = value; end
+      else if (name == "gain_large_pct") begin index = 28; gain_large_pct = value; end
       else $fatal(1, "leabit_analog: unknown parameter %s in %s", name, path);
       if (seen[index]) $fatal(1, "leabit_analog: %s is set twice in %s", name, path);
       seen[index] = 1'b1;
     end
     $fclose(file);
-    if (!(&seen)) $fatal(1, "leabit_analog: %s sets %0d of 25 parameters", path, $countones(seen));
+    if (!(&seen)) $fatal(1, "leabit_analog: %s sets %0d of 29 parameters", path, $countones(seen));
     if (c1p <= 0.0 || c2p <= 0.0 || c3p <= 0.0 || c4p <= 0.0 ||
         c1n <= 0.0 || c2n <= 0.0 || c3n <= 0.0 || c4n <= 0.0)
       $fatal(1, "leabit_analog: %s holds a capacitor that is not positive", path);
     if (tau1_ns < 0.0 || tau2_ns < 0.0 || settle_ns <= 0.0 || strobe_ns <= 0.0 || ktc_uv < 0.0)
       $fatal(1, "leabit_analog: %s holds a negative time or noise", path);
+    if (!(gain_small_mv > 0.0 && gain_large_mv > gain_small_mv))
+      $fatal(1, "leabit_analog: %s needs 0 < gain_small_mv < gain_large_mv", path);
     finite_gain = 1;
+
+    // Take the stage's measured gain error at each size over the model's own
+    extra_small = gain_small_pct / 100.0 - own_error(gain_small_mv / 1000.0);
+    extra_large = gain_large_pct / 100.0 - own_error(gain_large_mv / 1000.0);
     $display("leabit_analog: parameters from %s", path);
   endtask
 
@@ -166,27 +179,48 @@ module leabit_analog (
   endfunction
 
   // Phase A target: C1 in feedback, C2 bottom on the DAC
-  function automatic real amplify_a();
+  function automatic real amplify_a(input real x, input real dac);
     real qp, qn;
-    qp = (c1p + c2p) * sampled / 2.0 - c2p * dac_level() / 2.0;
-    qn = -(c1n + c2n) * sampled / 2.0 + c2n * dac_level() / 2.0;
+    qp = (c1p + c2p) * x / 2.0 - c2p * dac / 2.0;
+    qn = -(c1n + c2n) * x / 2.0 + c2n * dac / 2.0;
     return flip(qp, c1p, c1p + c2p + cx1p, qn, c1n, c1n + c2n + cx1n, 0);
   endfunction
 
   // Phase H target: C2 in feedback, C1 bottom on the DAC
-  function automatic real amplify_h();
+  function automatic real amplify_h(input real x, input real dac);
     real qp, qn;
-    qp = (c1p + c2p) * sampled / 2.0 - c1p * dac_level() / 2.0;
-    qn = -(c1n + c2n) * sampled / 2.0 + c1n * dac_level() / 2.0;
+    qp = (c1p + c2p) * x / 2.0 - c1p * dac / 2.0;
+    qn = -(c1n + c2n) * x / 2.0 + c1n * dac / 2.0;
     return flip(qp, c2p, c1p + c2p + cx1p, qn, c2n, c1n + c2n + cx1n, 0);
   endfunction
 
   // Phase S target: C3 and C4 in parallel around OTA2
-  function automatic real average_s();
+  function automatic real average_s(input real a_out, input real h_out);
     real qp, qn;
-    qp = (c3p * va + c4p * vh) / 2.0;
-    qn = -(c3n * va + c4n * vh) / 2.0;
+    qp = (c3p * a_out + c4p * h_out) / 2.0;
+    qn = -(c3n * a_out + c4n * h_out) / 2.0;
     return flip(qp, c3p + c4p, c3p + c4p + cx2p, qn, c3n + c4n, c3n + c4n + cx2n, 1);
+  endfunction
+
+  // Settled gain error of the model's own stage at a residue size, with d = 0
+  function automatic real own_error(input real size);
+    real up, down;
+    up = average_s(amplify_a(size / 2.0, 0.0), amplify_h(size / 2.0, 0.0));
+    down = average_s(amplify_a(-size / 2.0, 0.0), amplify_h(-size / 2.0, 0.0));
+    return (up - down) / (2.0 * size) - 1.0;
+  endfunction
+
+  // Gain error that the stage runs add at a residue, beyond the model's own
+  // It is interpolated linearly in the residue size between the two sizes of
+  // the gain bench and held outside them.
+  function automatic real extra_gain(input real residue);
+    real size, lower, upper;
+    size = residue >= 0.0 ? residue : -residue;
+    lower = gain_small_mv / 1000.0;
+    upper = gain_large_mv / 1000.0;
+    if (size <= lower) return extra_small;
+    if (size >= upper) return extra_large;
+    return extra_small + (extra_large - extra_small) * (size - lower) / (upper - lower);
   endfunction
 
   // Sampled kTC noise, differential volts
@@ -209,13 +243,14 @@ module leabit_analog (
       sampled = vin + ktc_noise((c1p + c2p + c1n + c2n) / 2.0);
       o1 = 0.0;
     end else if (a) begin
-      o1 = settle(0.0, amplify_a(), tau1_ns, settle_ns);
+      o1 = settle(0.0, amplify_a(sampled, dac_level()), tau1_ns, settle_ns);
       va = o1 + ktc_noise((c3p + c3n) / 2.0);
     end else if (h) begin
-      o1 = settle(o1, amplify_h(), tau1_ns, settle_ns);
+      o1 = settle(o1, amplify_h(sampled, dac_level()), tau1_ns, settle_ns);
       vh = o1 + ktc_noise((c4p + c4n) / 2.0);
     end else if (s) begin
-      o2 = settle(0.0, average_s(), tau2_ns, settle_ns);
+      average = average_s(va, vh);
+      o2 = settle(0.0, average * (1.0 + extra_gain(average)), tau2_ns, settle_ns);
       sampled = o2 + ktc_noise((c1p + c2p + c1n + c2n) / 2.0);
       o1 = 0.0;
     end
@@ -230,7 +265,7 @@ module leabit_analog (
       dh <= 1'b0;
       dl <= 1'b0;
     end else if (cmp_en) begin
-      level = trk ? vin : settle(o1, amplify_h(), tau1_ns, strobe_ns);
+      level = trk ? vin : settle(o1, amplify_h(sampled, dac_level()), tau1_ns, strobe_ns);
       dh <= level > thr_hi_mv * 1.0e-3;
       dl <= level > thr_lo_mv * 1.0e-3;
     end

@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model spice.tcl]
+source [file join $root scripts gain.tcl]
 
 namespace eval params {
     variable clock_ns [expr {1000.0 / 30.0}]
@@ -76,6 +77,18 @@ proc params::from_logs {ota_log subadc_log phasegen_log caps_log noise_log} {
     return [list $params $shares]
 }
 
+# Settled gain of the stage at its two residue sizes, from the gain deck
+# Each size and error is the mean over d = -1, 0 and +1 of the gain bench's cases.
+proc params::from_gain {caps_log stage_log} {
+    set figures [gain::figures [gain::cycles $stage_log] [gain::capacitances $caps_log]]
+    set params [dict create]
+    foreach size {small large} {
+        dict set params gain_${size}_mv [dict get $figures residue_${size}_mv]
+        dict set params gain_${size}_pct [dict get $figures err_avg_${size}_pct]
+    }
+    return $params
+}
+
 # Run the blocks at the corner and write the parameter file
 proc params::main {argv} {
     global env
@@ -101,6 +114,8 @@ proc params::main {argv} {
         lappend logs [spice::run $name $source $dir]
     }
     lassign [from_logs {*}$logs] params shares
+    set stage [spice::run stage tb/gain.sp $dir]
+    set params [dict merge $params [from_gain [lindex $logs 3] $stage]]
 
     # Write the parameter file
     set file [open $output w]

@@ -209,6 +209,19 @@ test model-params-noise-sum {noise terms that miss the total by over 5 % fail} -
         [read_case model_phasegen.log] [read_case model_caps.log] $noise
 } -returnCodes error -match glob -result {*not to the total*}
 
+test model-params-gain {the settled gain at each size from the gain deck's cases} -body {
+    set params [params::from_gain [read_case model_caps.log] [read_case gain_worst_last.log]]
+    set values {}
+    foreach name {gain_small_mv gain_small_pct gain_large_mv gain_large_pct} {
+        lappend values $name [format %.4f [dict get $params $name]]
+    }
+    set values
+} -result {gain_small_mv 66.6667 gain_small_pct -0.0600 gain_large_mv 233.3333 gain_large_pct -0.1233}
+
+test model-params-gain-garbled {a garbled gain deck log fails} -body {
+    params::from_gain [read_case model_caps.log] "cycle 1 d 0 input"
+} -returnCodes error -match glob -result {cannot read*}
+
 # Parameter files
 test model-params-good {a good parameter file is read} -body {
     set output [run_model params_good -levels 0 -params [file join $cases model_params_good.txt]]
@@ -217,7 +230,7 @@ test model-params-good {a good parameter file is read} -body {
 
 test model-params-missing {a file without a2_db_neg fails} -body {
     run_model params_missing -levels 0 -params [file join $cases model_params_missing.txt]
-} -returnCodes error -match glob -result {*sets 24 of 25 parameters*}
+} -returnCodes error -match glob -result {*sets 28 of 29 parameters*}
 
 test model-params-garbled {a value with a unit after it fails} -body {
     run_model params_garbled -levels 0 -params [file join $cases model_params_garbled.txt]
@@ -252,6 +265,17 @@ foreach {name key} {gain_low_a1_pos a1_db_pos gain_low_a1_neg a1_db_neg gain_low
         expr {$low < $high_gain - 3.0}
     } -result 1
 }
+
+test model-gain-small-residue {a stage 3 % low at small residues gives a lower SNDR} -body {
+    set path [params_with gain_small_low [dict create gain_small_pct -3]]
+    set low [figure [run_model gain_small_low -sine -params $path] sndr_db]
+    expr {$low < $high_gain - 3.0}
+} -result 1
+
+test model-gain-size-order {gain sizes in the wrong order fail} -body {
+    set path [params_with gain_order [dict create gain_small_mv 400]]
+    run_model gain_order -levels 0 -params $path
+} -returnCodes error -match glob -result {*needs 0 < gain_small_mv < gain_large_mv*}
 
 test model-gain-high {the good parameters give an SNDR near the 10-bit limit} -body {
     expr {$high_gain > 58.0 && $high_gain < 62.5}
