@@ -134,7 +134,10 @@ Two commands do all the work on a fresh machine:
 
 `make wake`, `make sleep`, `make gain`, `make gain_skew`, `make ota`,
 `make bias`, `make phasegen`, `make subadc`, `make ron` and `make model` run
-one bench at one corner in the same way. `make logic` runs the logic bench and
+one bench at one corner in the same way. The gain bench runs seven chained
+residue cycles and prints, for every d at a small and a large residue, the
+signed errors of phase A, phase H and the average beside their finite-gain
+share (`doc/gain-budget.md`). `make logic` runs the logic bench and
 the reset test in Icarus, and `make flow` takes the controller through the
 flow. `make ramp` runs the model's ramp at one corner (DNL and INL of every
 code), `make seeds` runs the burst at typical on five mismatch seeds
@@ -214,7 +217,7 @@ so the macro powers down even when the clock stops with the request.
 | `tb/` | ngspice benches, `ctrl.inc` (the controller with its output cells), and the Icarus logic and reset testbenches |
 | `layout/` | Magic Tcl scripts that draw the OTA and the capacitor array |
 | `flow/` | the controller through OpenROAD-flow-scripts on ihp-sg13g2 (`config.mk`, `constraint.sdc`, `run.tcl`) |
-| `scripts/` | `convert.tcl` (the burst and the model's agreement), `codes.tcl` (code errors of a run), `agree.tcl` (model against transistor codes), `logic.tcl` (the logic bench), `flow_figures.tcl` (violations and slack of the routed controller), `merge_fingers.tcl` (merges the fingers of the extracted OTA), `plot_layout.py` and `plot_curves.tcl` (plots), `plots.toml` (the plot benches, kept out of `signoff/`), `datasheet_tables.tcl` (the datasheet's figure tables) and `test.tcl` (the test command) |
+| `scripts/` | `convert.tcl` (the burst and the model's agreement), `gain.tcl` (the gain bench's figures), `codes.tcl` (code errors of a run), `agree.tcl` (model against transistor codes), `logic.tcl` (the logic bench), `flow_figures.tcl` (violations and slack of the routed controller), `merge_fingers.tcl` (merges the fingers of the extracted OTA), `plot_layout.py` and `plot_curves.tcl` (plots), `plots.toml` (the plot benches, kept out of `signoff/`), `datasheet_tables.tcl` (the datasheet's figure tables) and `test.tcl` (the test command) |
 | `signoff/` | `leabit.toml` (the macro), `ota.toml` and `caparray.toml` (the drawn cells, kind analog), the locked limits and `pending` |
 | `tests/` | the project's own tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the model, the logic bench, the burst on five seeds, the design review table, CPU times, crossings, switch sweep, plots and the notes on design failures |

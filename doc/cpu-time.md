@@ -76,6 +76,28 @@ with trtol at 1 and the gain bench stepped at 50 ps. The extracted OTA with one
 device a finger, as Magic writes it, took 502 s for the wake-up at typical
 against 280 s with the fingers merged, with the same code and figures.
 
+## Gain bench
+
+The gain bench runs seven chained residue cycles (26 clocks, 1.17 us with the
+power-up) and the stage capacitance deck, where the earlier deck ran two
+tracked levels of d = 0 in 13 clocks (0.74 us). Each figure below is the
+user plus system time of `signoff sim signoff/leabit.toml gain --corner C
+--samples 0` under `/usr/bin/time`, which runs the corner and its 1.14 V case
+side by side, divided by two. The machine was shared with other runs.
+
+| Run | typical (s) | slow_cold (s) | fast_hot (s) | Time points at typical |
+|---|---|---|---|---|
+| seven cycles, commit 8c1f765 | 199 | 285 | 174 | 8227 |
+| two levels, commit 5eb12ee | 78 | | | 3752 |
+
+One run takes 2.6 times as long as before at typical, against the aim of
+twice. The phase edges set the step: each clock that switches phases costs
+about 300 time points, so the cost follows the number of A, H and S clocks
+(6 before, 21 now), and the stage capacitance deck adds about 10 s. The copy
+of the deck run alone with ngspice at typical took 164 s. The model's
+parameter script runs the same stage deck, so each `convert` and `model` run
+takes about the same time more.
+
 ## Simulator options and their evidence
 
 Each option was compared on the same deck and corner, schematic cells of commit

@@ -26,7 +26,7 @@ summing nodes sit at -e/2 and +e/2 for an OTA input error e.
 | track (n = 27 to 0) | C1 and C2 sample `vin` with kTC noise of rms `ktc_uv`. OTA1 is in reset. |
 | A(k) | OTA1 settles from 0 V towards Va = ((C1 + C2) x - C2 d Vr)/C1 - (Ct1/C1) e1(Va). C3 samples the settled o1 with noise. |
 | H(k) | OTA1 settles from the end of A towards Vh = ((C1 + C2) x - C1 d Vr)/C2 - (Ct1/C2) e1(Vh). C4 samples it with noise. |
-| S(k + 1) | OTA2 settles from 0 V towards o2 = (C3 Va + C4 Vh)/(C3 + C4) - (Ct2/(C3 + C4)) e2(o2). C1 and C2 sample o2 with noise. |
+| S(k + 1) | OTA2 settles from 0 V towards o2 = (1 + g(o2)) ((C3 Va + C4 Vh)/(C3 + C4) - (Ct2/(C3 + C4)) e2(o2)). C1 and C2 sample o2 with noise. |
 
 Here x is the sampled voltage, d the registered decision, Vr = 0.4 V, Ct1 =
 C1 + C2 + Cx1 and Ct2 = C3 + C4 + Cx2, where Cx is everything else on the summing
@@ -38,6 +38,16 @@ v = target + (start - target) exp(-t/tau) over the phase's settling time, with
 the closed-loop time constant tau of its OTA. The noise is Gaussian from a fixed
 seed, `ktc_uv` on each sample of C1 and C2 and scaled by sqrt((C1 + C2)/C) on
 C3 and C4.
+
+The factor g adds the settled gain error that the transistor stage shows
+beyond the model's own. The `gain` bench's cases give the stage's averaged
+error at a small and a large residue size (`gain_small_pct` at `gain_small_mv`
+and `gain_large_pct` at `gain_large_mv`). Once the parameters are read, the
+model computes its own error at the same two sizes with d = 0 and no settling,
+and g is the difference, interpolated linearly in the size of o2 between the
+two sizes and held outside them. The model therefore gives the stage's
+measured gain at both sizes, including the large-signal term that its OTA
+gains alone do not give.
 
 The comparators decide on `vin` at the falling edge of n = 0, and in H(k) on o1
 `strobe_ns` after the phase starts, part way through its settling. `dh` is set
@@ -69,6 +79,8 @@ repeated name or a line it cannot read.
 | `strobe_ns` | half a clock less the largest phase gap | `tb/phasegen.sp` |
 | `thr_hi_mv thr_lo_mv` | comparator thresholds at 0.6 V of common mode, offsets included | `tb/subadc.sp` |
 | `ktc_uv` | rms noise sampled on C1 and C2 at the end of tracking | `model/noise.sp`, `.noise` from 1 kHz to 100 GHz |
+| `gain_small_mv gain_small_pct` | mean residue size and mean signed averaged gain error of the bench's small cases (d = -1, 0 and +1) | `tb/gain.sp`, figures of `scripts/gain.tcl` |
+| `gain_large_mv gain_large_pct` | the same for the large cases | `tb/gain.sp` |
 
 The noise is an estimate. ngspice has no periodic noise analysis and its devices
 are silent in transient, so `model/noise.sp` holds the stage in its tracking
@@ -109,7 +121,8 @@ and array and the schematics of the other blocks (source: "model, parameters
 from extracted OTA and array"). Each corner is one run of `signoff sim
 signoff/leabit.toml model --corner C` on the circuits of commit cd30f5e (the
 OTA with the faster gain boosters of `doc/notes/ota-booster-current.md`), and
-the ramp is `make ramp` on the same commit.
+the ramp is `make ramp` on the same commit. These runs predate the term g,
+and they were not run again once the model took it.
 
 | Parameter | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -158,13 +171,13 @@ bench compares with the transistor burst at every corner (`agree_lsb`).
 
 ## What the model leaves out
 
-The model has no charge injection, no slewing and one time constant for each
-OTA, taken from the crossover of the loop in the `ota` bench's network, whose
+The model has no charge injection of its own, no slewing and one time
+constant for each OTA, taken from the crossover of the loop in the `ota` bench's network, whose
 summing node holds an estimated 0.25 pF rather than the 0.35 pF and 0.69 pF
-measured above. The transistor `gain` bench gives 0.003 % at typical, 0.126 % at
-slow_cold and 0.048 % at fast_hot, against the model's 0.05 % to 0.06 % from finite
-gain alone, so effects beyond the model's reach cancel part of the error at
-typical and add to it at slow_cold (`doc/notes/ota-slow-cold-settling.md`). The
+measured above. The stage's charge terms and settling reach the model only through g, as a
+gain that depends on the size of the residue. In the transistor stage they
+depend more on the cycle before and on the change of d than on the size
+(`doc/gain-budget.md`), and the model does not follow that. The
 extracted array gives C1 equal to C2 and C3 equal to C4 at every corner, so the
 model draws no capacitor mismatch. The comparators have no hysteresis and no
 metastability, and their thresholds come from a 0.6 V common mode only. The

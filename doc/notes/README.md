@@ -6,7 +6,9 @@ note names (`signoff sim signoff/leabit.toml BENCH --corner CORNER`, or a copy
 of that bench's deck with extra probes where the note says so). The
 notes `caparray-gain-slow-cold-startup`, `caparray-ota2-floating-tops`,
 `caparray-top-bus-coupling`, `convert-cosim-path-case`,
-`convert-slow-cold-timestep`, `gain-reference-pin`, `ota-booster-current`,
+`convert-slow-cold-timestep`, `gain-chain-strobe-timestep`,
+`gain-chained-charge-terms`, `gain-read-before-edge`, `gain-reference-pin`,
+`ota-booster-current`,
 `ota-follower-fingers`, `ota-layout` and `ota-output-swing` give figures from
 the extracted OTA or array, and label each figure with its source. The notes
 `model-caps-phase-level` and `model-noise-device-totals` give figures from the
