@@ -27,6 +27,16 @@ o2 and both summing nodes moving by 100 uV to 400 uV from 0.41 ns after each
 clock edge, when the buffered requests and DAC selects switch, until the
 sampling switches open about 0.7 ns later.
 
+The term follows the sign of the residue more than its size or d. At typical
+the chained cycles with a negative residue (cycles 5 and 6, -243 mV and
+-86 mV) carry +294 uV and +317 uV, those with a positive one (cycles 3, 4 and
+7) +24 uV to +69 uV, and phase A alone shows the same split (+170 uV and
++201 uV against +16 uV to +46 uV), so it sits on OTA1's summing node rather
+than in OTA2. A copy of the deck at typical with every DAC select moved to
+the middle of the S before its A, where no capacitor takes a DAC level, gave
+the same errors within 0.006 % (worst 0.433 %), so the DAC select edges are
+not the cause.
+
 ## Status
 
 Not mended. The circuit that leaves the charge has not been found, and the
