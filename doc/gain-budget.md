@@ -113,10 +113,11 @@ The charge terms miss their budget by far at typical and fast_hot, and they
 set the worst case. In absolute terms they are +24 uV to +453 uV on o2 in the
 chained cycles against -97 uV to -139 uV in cycle 2, the only other tracked
 cycle, so most of them act as an offset that is larger after S than after
-tracking, with a spread of about 0.2 mV from cycle to cycle. The largest, in
-cycle 6, follows the edge at which the DAC selects swap from d = +1 to d = -1.
-Taken against a small residue, each of these is a large share of it. The cause
-is not found yet (`doc/notes/gain-chained-charge-terms.md`).
+tracking, with a spread of about 0.2 mV from cycle to cycle. The cycles with
+a negative residue carry the largest, and moving the DAC select edges away
+from the sampling edge did not change them. Taken against a small residue,
+each of these is a large share of it. The cause is not found yet
+(`doc/notes/gain-chained-charge-terms.md`).
 
 Mismatch after averaging is read from `gain_skew` (`signoff sim
 signoff/leabit.toml gain_skew --corner typical --samples 0`, same commit),
