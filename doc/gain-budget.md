@@ -30,10 +30,11 @@ case:
 | 6 | -1 | -0.6 | -0.2 | `small_dminus` |
 | 7 | -1 | -0.2 | 0.6 | `large_dminus` |
 
-The large residues (220 mV to 243 mV) put 80 mV to 90 mV on OTA1's summing
-node and 130 mV to 145 mV on OTA2's at the start of a phase, above the 60 mV
-to 80 mV at which a cascode cuts off (review R17). The small ones (39 mV to
-86 mV) stay below it.
+By the feedback factors below, a large residue (220 mV to 243 mV) puts about
+80 mV to 90 mV on OTA1's summing node and 130 mV to 145 mV on OTA2's at the
+start of a phase, above the 60 mV to 80 mV at which a cascode cuts off
+(review R17), and a small one (39 mV to 86 mV) stays below it. These are
+estimates from the feedback factors, not readings.
 
 Each value is read 0.5 ns before the clock edge that ends its phase
 (`doc/notes/gain-read-before-edge.md`). An error is taken against the ideal
@@ -104,10 +105,10 @@ that the skew row judges.
 | Whole error, worst case | 0.1 % (target), 0.25 % (limit) | 0.434 | 0.151 | 0.603 | `err_pct` |
 
 At slow_cold the finite-gain term of the small cases with d = +1 and d = -1
-turns positive (up to +0.156 %), because OTA1 is still settling at the end of
-A there (o2 moved -0.059 % of its residue in the last 4 ns). The positive
-share is a summing node that has not reached -Vout/A yet, and it shows
-against the same share of the charge terms.
+turns positive (up to +0.156 %). A positive share is a summing node that has
+not reached -Vout/A yet, so the OTAs are still settling there at the
+sampling instant, and o2 of `small_dplus` moved -0.059 % of its residue in
+the last 4 ns.
 
 The charge terms miss their budget by far at typical and fast_hot, and they
 set the worst case. In absolute terms they are +24 uV to +453 uV on o2 in the
