@@ -96,7 +96,8 @@ about 300 time points, so the cost follows the number of A, H and S clocks
 (6 before, 21 now), and the stage capacitance deck adds about 10 s. The copy
 of the deck run alone with ngspice at typical took 164 s. The model's
 parameter script runs the same stage deck, so each `convert` and `model` run
-takes about the same time more.
+takes about the same time more: `make convert CORNER=typical` on commit
+8c1f765 took 2293 s of user and 8 s of system CPU.
 
 ## Simulator options and their evidence
 

@@ -165,9 +165,15 @@ The ramp at typical (64 levels a LSB, 66049 conversions) found no missing code.
 
 The ideal model has both the offset and the full-scale error at +0.25 LSB, which
 is where the redundant code puts its transitions, so finite gain moves each end
-out by about 0.3 LSB. With the typical parameters the burst levels -399,
-0, +100.4 and +399 mV give codes 1, 511, 640 and 1022, which the `convert`
-bench compares with the transistor burst at every corner (`agree_lsb`).
+out by about 0.3 LSB. The `convert` bench compares the model's codes of the
+burst levels -399, 0, +100.4 and +399 mV with the transistor burst at every
+corner (`agree_lsb`). With the term g, `make convert CORNER=typical` on commit
+8c1f765 gave model codes 1, 511, 640 and 1021 against the transistors' 1, 511,
+640 and 1022, so `agree_lsb` is 1, at its limit. Before g the model gave 1022
+there too. The typical parameters held `gain_small_pct` = -0.118 at 67.9 mV
+and `gain_large_pct` = -0.111 at 230.6 mV, about 0.05 % more than the
+model's own finite gain, and at +399 mV that moves the code by about half an
+LSB. slow_cold and fast_hot were not run with g.
 
 ## What the model leaves out
 
