@@ -171,7 +171,7 @@ corner (`agree_lsb`). With the term g, `make convert CORNER=typical` on commit
 8c1f765 gave model codes 1, 511, 640 and 1021 against the transistors' 1, 511,
 640 and 1022, so `agree_lsb` is 1, at its limit. Before g the model gave 1022
 there too. The typical parameters held `gain_small_pct` = -0.118 at 67.9 mV
-and `gain_large_pct` = -0.111 at 230.6 mV, about 0.05 % more than the
+and `gain_large_pct` = -0.111 at 230.6 mV, about 0.05 % to 0.06 % more than the
 model's own finite gain, and at +399 mV that moves the code by about half an
 LSB. slow_cold and fast_hot were not run with g.
 
