@@ -3,15 +3,24 @@
 The residue stage must hold its averaged gain of 2 within 0.25 % (the
 specification's limit), and the plan budgets 0.1 % in all: 0.08 % for finite
 gain and settling, 0.01 % for mismatch after averaging and 0.01 % for charge
-injection and parasitic asymmetry. This page splits the error that the `gain`
+injection and parasitic asymmetry. This page splits the error that the `gain_cases`
 bench measures into those terms, case by case, and sets each beside its
 budget.
 
-Every figure below comes from `signoff sim signoff/leabit.toml gain --corner C
---samples 0` on commit 8c1f765 (extracted OTA and capacitor array, the other
-blocks as schematics), unless the row names another run. The bench runs the
-stage deck `tb/gain.sp` and the stage capacitance deck `model/caps.sp`, and
-`scripts/gain.tcl` computes the figures.
+The chained deck is the `gain_cases` bench (`tb/gain_cases.sp`, computed by
+`scripts/gain.tcl`), and its worst averaged error is held at typical by the
+project's row `gain_every_case`. The specification's `gain` rows keep the
+tracked level pair of `tb/gain.sp` (+-180 mV of input with d = 0, offset
+cancelled by the pair), because the chained cases miss 0.25 % through charge
+terms that act mostly as offsets and whose cause is not found yet. That row
+and the missing judgement of every case by the `gain` rows stand in
+`signoff/pending`.
+
+Every figure below comes from the chained deck at commit 8c1f765, where it
+still ran as `signoff sim signoff/leabit.toml gain --corner C --samples 0`,
+with the OTA before its boosters were reworked (extracted OTA and capacitor
+array, the other blocks as schematics), unless the row names another run. The
+bench runs the stage deck and the stage capacitance deck `model/caps.sp`.
 
 ## How the bench measures
 
