@@ -95,7 +95,7 @@ proc params::main {argv} {
     # Run the block benches and the stage decks
     set logs {}
     foreach {name source} {
-        ota tb/ota.sp  subadc tb/subadc.sp  phasegen tb/phasegen.sp
+        ota tb/ota.sp  subadc model/subadc.sp  phasegen tb/phasegen.sp
         caps model/caps.sp  noise model/noise.sp
     } {
         lappend logs [spice::run $name $source $dir]

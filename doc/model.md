@@ -67,7 +67,7 @@ repeated name or a line it cannot read.
 | `tau1_ns tau2_ns` | 1/(2 pi fc) from the loop crossover fc in each OTA's own network | `tb/ota.sp` |
 | `settle_ns` | one clock less the largest phase gap and the early lead | `tb/phasegen.sp` |
 | `strobe_ns` | half a clock less the largest phase gap | `tb/phasegen.sp` |
-| `thr_hi_mv thr_lo_mv` | comparator thresholds at 0.6 V of common mode, offsets included | `tb/subadc.sp` |
+| `thr_hi_mv thr_lo_mv` | comparator thresholds at 0.6 V of common mode, offsets included | `model/subadc.sp`, a rising ramp of 2 mV a strobe over 42 mV either side of each nominal threshold |
 | `ktc_uv` | rms noise sampled on C1 and C2 at the end of tracking | `model/noise.sp`, `.noise` from 1 kHz to 100 GHz |
 
 The noise is an estimate. ngspice has no periodic noise analysis and its devices
