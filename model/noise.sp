@@ -98,6 +98,14 @@ esum2 n2 n1 xres.c2pb xres.x1p 0.5
 esum3 n3 n2 xres.x1n xres.c1nb 0.5
 esum4 sample n3 xres.x1n xres.c2nb 0.5
 
+* Tie every node to ground through 10 Gohm
+* In tracking the plates of C3 and C4 and the CMFB capacitors of both OTAs float
+* behind open switches. Newton then failed on the operating point, and the
+* transient fallback left the servo inductors without current, so the outputs
+* sat at 0.51 V and mismatch samples 1 and 5 found no point at all. The shunts
+* carry no noise.
+.option rshunt=1e10
+
 .control
 set num_threads=1
 echo "noise: tracking network"

@@ -111,6 +111,9 @@ Seeds 4 and 5 give the same codes as before the change, and seed 3 moves by
 one code at each end of full scale. For seed 5 the model's parameter run failed: the
 `.noise` deck of `model/noise.sp` found no operating point on that mismatch
 draw ("Transient op failed, timestep too small"), so the command printed no
-`agree_lsb` there. That failure stands in `signoff/pending` as
-`model-noise-operating-point`; CI runs the noise deck only on the nominal
-corners, where it converged at all three.
+`agree_lsb` there. The deck now converges on every sample
+(`doc/notes/model-noise-operating-point.md`), and the model's thresholds come
+from ramps that cover the offset budget (`doc/notes/model-subadc-offset-range.md`).
+`signoff sim signoff/leabit.toml model --corner typical --samples 5` gave
+parameters and a model SNDR on the nominal run and on all five samples, but
+`make seeds` has not been run again since.
