@@ -1,8 +1,6 @@
 * Leabit burst conversion
 
-.include cells/residue.sp
-.include cells/leabit.sp
-.include tb/ctrl.inc
+.include tb/macro.inc
 
 .param tclk=33.333n
 .param tstart=5n
@@ -12,30 +10,11 @@
 .param tlevel3={tstart + tclk*98 + 2n}
 .param tstop={tstart + tclk*131 + 5n}
 
-* Supplies ramped from zero
-* The run starts from all nodes at 0 V (uic) and powers up in 20 ns, because
-* the whole macro has no reliable DC operating point: gmin and source stepping
-* failed at slow_cold, and at typical once the phase generator gated its rails.
-vdd vdd 0 pwl(0 0 20n {vdd})
-vdvdd dvdd 0 pwl(0 0 20n {dvdd})
-
-* References through 50 ohm
-vrefp_src refp_src 0 0.8
-rrefp refp_src vrefp 50
-vrefn_src refn_src 0 0.4
-rrefn refn_src vrefn 50
-vcm_src cm_src 0 0.6
-rcm cm_src vcm 50
-
-* Clock through 50 ohm, 200 ps edges
-vclk clk_src 0 pulse(0 {dvdd} {tstart} 200p 200p {tclk/2 - 200p} {tclk})
-rclk clk_src clk 50
-
-* Reset and power-down
-vrst rst_n 0 pwl(0 0 20n 0 20.2n {dvdd})
+* Clock running, power-down low
+vgate clk_gate 0 1
 vpd pd 0 0
 
-* Differential input through 100 ohm per side, 200 ps edges
+* Differential input, 200 ps edges
 * The levels are -399 mV, 0 V, +100.4 mV (a sub-ADC threshold) and +399 mV.
 * The controller writes each code to codes.txt, and scripts/codes.tcl compares
 * them with these levels.
@@ -43,12 +22,6 @@ vinp_src inp_src 0 pwl(0 0.4005 {tlevel1} 0.4005 {tlevel1 + 200p} 0.6
 + {tlevel2} 0.6 {tlevel2 + 200p} 0.6502 {tlevel3} 0.6502 {tlevel3 + 200p} 0.7995)
 vinn_src inn_src 0 pwl(0 0.7995 {tlevel1} 0.7995 {tlevel1 + 200p} 0.6
 + {tlevel2} 0.6 {tlevel2 + 200p} 0.5498 {tlevel3} 0.5498 {tlevel3 + 200p} 0.4005)
-rinp inp_src vinp 100
-rinn inn_src vinn 100
-
-* Macro and controller
-xmacro vdd 0 vinp vinn vrefp vrefn vcm clk pd_a trk s a h cmp_en dacp dacn init initb dh dl leabit
-xctrl dvdd 0 clk rst_n pd dh dl pd_a trk s a h cmp_en dacp dacn init initb valid ctrl
 
 .tran 1n {tstop} uic
 
