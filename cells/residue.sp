@@ -18,6 +18,13 @@ xsw vdd vss vinp vinn o1p o1n x1p x1n o2p o2n x2p x2n vrefp vrefn vcm
 * Place the capacitors
 xcap x1p c1pb x1p c2pb c3pt c3pb c4pt c4pb x1n c1nb x1n c2nb c3nt c3nb c4nt c4nb vss caparray
 
+* Decouple the references at the stage
+* The DAC switches draw their charge from here, and without it a reference pin
+* holds only switch junctions behind its source impedance.
+xdec_refp vrefp vss cap_cmim w=25u l=25u $ about 1 pF
+xdec_refn vrefn vss cap_cmim w=25u l=25u $ about 1 pF
+xdec_cm vcm vss cap_cmim w=25u l=25u $ about 1 pF
+
 * Load the long nets
 * The summing nodes are wired inside the drawn array, whose extraction carries
 * them. o1 also runs to the sub-ADC mux.

@@ -6,19 +6,13 @@
 vdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
-* References and VCM through 50 ohm, with 1 pF on each pin
-* The pin, its ESD and its wiring hold about 1 pF. Without it vrefp has only
-* junctions behind 50 ohm, and the operating point at typical stopped with
-* "timestep too small" on that node.
+* References and VCM through 50 ohm
 vrefp_src refp_src 0 0.8
 rrefp refp_src vrefp 50
-cpin_refp vrefp 0 1p
 vrefn_src refn_src 0 0.4
 rrefn refn_src vrefn 50
-cpin_refn vrefn 0 1p
 vcm_src cm_src 0 0.6
 rcm cm_src vcm 50
-cpin_cm vcm 0 1p
 
 * Input through 100 ohm per side
 vinp_src inp_src 0 dc 0.6 ac 1

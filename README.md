@@ -95,10 +95,9 @@ same CI run, extracted OTA and array): about
 2 uA of DC current in the sub-ADC's threshold ladder, the rest the DAC's
 charge. Through 50 ohm that moves each reference by about 0.12 mV, so the span
 vrefp - vrefn shrinks by about 0.24 mV, 0.06 % of full scale. In power-down
-the ladder is off. The gain bench adds 1 pF on each reference pin for the
-pin's wiring and ESD (`doc/notes/gain-reference-pin.md`), and so does the model's noise deck; the macro benches
-keep bare pins, because the same 1 pF stopped the typical burst
-(`doc/notes/convert-slow-cold-timestep.md`).
+the ladder is off. The residue stage holds about 1 pF of MIM capacitance from
+each of vrefp, vrefn and vcm to vss, which takes the DAC's charge at the stage,
+and every bench drives the bare pins (`doc/notes/gain-reference-pin.md`).
 
 ### Layout
 

@@ -262,12 +262,9 @@ the macro's own area is not known yet. The drawn core exceeds the plan's aim of
 - The sub-ADC, the phase generator, the bias and the switches are schematics
   with estimated wire loads, so the macro's own area and its parasitics outside
   the OTA and the array are not known.
-- The macro holds no decoupling on its reference pins. The macro benches drive
-  bare pins through 50 ohm, while the gain bench and the model's noise deck put
-  1 pF on each pin for its wiring and ESD.
-- The model's `.noise` deck found no operating point on one of five mismatch
-  samples (`doc/burst-seeds.md`), so the noise estimate is shown on the nominal
-  corners only.
+- The residue stage holds about 1 pF of decoupling on each of vrefp, vrefn and
+  vcm, and every bench drives bare pins through 50 ohm. The capacitors are
+  schematic devices and are not drawn yet.
 - The noise figures and the SNDR are estimates from `.noise` and the model, not
   from a transient noise run of the transistors.
 

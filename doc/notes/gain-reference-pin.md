@@ -19,3 +19,25 @@ beside their 50 ohm sources. With the merged extracted OTA and `.tran 1n`, the
 0.126 % at slow_cold and 0.048 % at fast_hot, and 0.009 % at fast_hot with vdd and
 dvdd at 1.14 V. The macro benches (convert, wake, sleep) keep bare reference pins; none of
 their runs has stopped on this node.
+
+## Decoupling in the stage
+
+Putting the pin capacitance in the gain bench only left the benches unlike:
+the gain bench and the model's noise deck saw 1 pF on each reference pin, the
+macro benches saw bare pins, and a real pin would have whatever the package
+gives. The 1 pF is now part of the residue stage (`cells/residue.sp`), a 25 um
+by 25 um MIM capacitor from each of vrefp, vrefn and vcm to vss, so that the
+DAC switches draw their charge from it whatever drives the pin, and no bench
+adds pin capacitance.
+
+With the extracted OTA and array and trtol at 1, the runs on the stage with its
+decoupling gave the figures of the bare-pin design:
+
+| Run | Result | CPU (s) |
+|---|---|---|
+| `gain` at typical and slow_cold, each with its low-supply case | 0.0785 % and 0.0193 % | 174 and 176, each for both cases |
+| `convert` at typical | codes 1, 511, 640 and 1022, 0.50 LSB, 1.6225 mW, model agreement 0 | 1957, of which 1857 in the burst |
+| `sleep` at typical, slow_cold and fast_hot | 0.043, 0.014 and 1.147 uA, clock stopped 0.057, 0.026 and 1.240 uA | 98, 97 and 99 |
+
+The earlier stop of the typical burst with 1 pF on its pins came with trtol at 7
+(`doc/notes/convert-slow-cold-timestep.md`).

@@ -28,3 +28,8 @@ about 2 s of CPU where the failing search took 78 s.
 | sample 3 | 140.67 | 139.26 | 59.644 |
 | sample 4 | 146.00 | 144.71 | 59.539 |
 | sample 5 | no point | 147.24 | 59.489 |
+
+The 1 pF that the deck had on each reference pin was for the transient fallback,
+which stopped on vrefp at typical without it. The stage now holds its own
+reference decoupling (`cells/residue.sp`), and the deck drives bare pins as every
+bench does. The "after" runs hold both changes.
