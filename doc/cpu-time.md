@@ -76,6 +76,38 @@ with trtol at 1 and the gain bench stepped at 50 ps. The extracted OTA with one
 device a finger, as Magic writes it, took 502 s for the wake-up at typical
 against 280 s with the fingers merged, with the same code and figures.
 
+## Model parameter runs
+
+Every `convert` run and the `model` bench rerun the model's block decks at their
+corner. The sub-ADC thresholds now come from `model/subadc.sp`, two ramps of
+860 ns in all, which took 37 s of CPU at typical, against 101 s for the
+`subadc` bench that served before (both on the schematic sub-ADC, run side by
+side on a machine shared with other runs). The noise deck's operating point now
+converges by gmin stepping, and its run takes about 2 s where the transient
+fallback took 8 s on the nominal corner and 78 s before failing on a mismatch
+sample. `signoff sim signoff/leabit.toml model --corner typical --samples 5 -j 1`
+took 797 s of CPU for its six runs, about 133 s for each set of block runs with
+the model's sine, on a shared machine.
+
+With the stage's reference decoupling and the shared macro include
+(`tb/macro.inc`), on commit e515e41 and its working tree, extracted OTA and
+array, trtol at 1, with the machine shared by up to six other ngspice runs, the
+commands took:
+
+| Bench | Corner | CPU (s) | ngspice analysis (s) |
+|---|---|---|---|
+| convert | typical | 1957 | 1857 for the burst |
+| wake | slow_cold | 574 | 567 |
+| sleep | typical, slow_cold, fast_hot | 98, 97, 100 | 94 at typical |
+| gain, with its low-supply case | typical, slow_cold | 174, 177 | |
+
+These times are higher than the quiet CI run's above, and a loaded machine
+alone raises them, as the run of commit 92c7cab showed. A copy of the same
+wake deck at slow_cold without the decoupling capacitors and with the former
+clock source, run on the same machine right after it, took 583 s and 20862 time
+points against 574 s and 20844, and gave the same code (972 at 1371.782 ns), so
+the decoupling and the include cost no CPU time.
+
 ## Simulator options and their evidence
 
 Each option was compared on the same deck and corner, schematic cells of commit
@@ -114,3 +146,10 @@ its successors before the boosters changed, extracted OTA and array. Raising
 the maximum step from 1 ns to 2 ns or 3 ns saved nothing on the slow_cold
 wake-up (397 s and 410 s against 418 s, the same code), because the step is
 held by the truncation error, not by its limit.
+
+On commit 5eb12ee, with `set xtrtol=7` added in a copy of the configuration
+under `build/`, the wake bench at slow_cold converted with the figures of trtol
+at 1 (error 0.30 LSB, 1.1662 us) in 306 s of CPU, but the burst at slow_cold
+stopped at 1.842 us after 443 s of analysis. The stop and its place in the
+cycle are in `doc/notes/convert-slow-cold-timestep.md`. trtol therefore stays
+at 1, and no simulator option was changed.

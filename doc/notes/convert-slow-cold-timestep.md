@@ -41,3 +41,29 @@ breakpoint. Which node failed to converge was not found: a rerun that saved
 every node from 1.035 us did not stop at all. The option had been kept for its
 CPU time on runs at typical, where it never stopped. Every macro bench now
 runs with trtol at 1, and `doc/cpu-time.md` gives the CPU time it costs.
+
+## Where the step fails
+
+On commit 5eb12ee, with `set xtrtol=7` added to a copy of the configuration, the
+wake bench at slow_cold converted (error 0.30 LSB, 1.1662 us, 306 s of CPU against
+418 s with trtol at 1), and the burst at slow_cold stopped with "Timestep too
+small; time = 1.84218e-06, timestep = 1.25e-21: cause unrecorded", 3.85 ns after
+the rising edge of clock 55, before its second code. The stop is repeatable: a
+copy of that burst deck that saved every node stopped at the same time point.
+
+At that point phase S has ended, A is requested, and every phase is low. The RC
+node of the S idle detector (`xphase.xidle_s.n`) is falling through the
+threshold of its sense inverter, whose output `s1` has just risen from 0.23 V to
+0.58 V in one step of 184 ps. When `s1` flips, the idle flag rises and grants
+phase A, whose drivers and switches then all move within about 1 ns. Every other
+idle crossing of the run took the same steps through `s1` (about 260, 190, 140 and
+180 ps) and then continued at about 40 ps; this one failed on every retry down
+to the minimum step. The ngspice log names no node, which ngspice prints when
+Newton stops on a device's own convergence flag rather than on a node voltage.
+The earlier stops, 3.7 ns to 3.8 ns after an edge, fall at the same place in the
+cycle, where an idle detector releases the next phase.
+
+The failing step is therefore set by the truncation-error control over the
+idle detector's switching, not by the reference pins: 1 pF and 10 pF on them
+only moved the stop. No change to the circuit or the bench that removes it has
+been found yet, so the macro benches keep trtol at 1.
