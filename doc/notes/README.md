@@ -13,7 +13,11 @@ the extracted OTA or array, and label each figure with its source. The notes
 model's own block decks (`model/caps.sp`, `model/noise.sp`) at typical on the
 extracted OTA and array, run by `signoff sim signoff/leabit.toml model` while the model was being
 written (up to commit 9a388d7), before the gain boosters drew twice the
-current. The notes
+current. The note `model-noise-operating-point` gives figures from
+`model/noise.sp` on the extracted OTA and array at typical, and
+`model-subadc-offset-range` from `model/subadc.sp` and the `subadc` bench on the
+schematic sub-ADC, both from runs of the `model` bench on five mismatch samples
+at commit 84d13ce and its successors. The notes
 `model-parameter-parser` and `logic-ramp-margin` come from Icarus runs of the
 model and the logic bench and give no circuit figure. Every figure in the other notes comes from schematics
 (the sub-ADC and phase generator benches hold no drawn block,
