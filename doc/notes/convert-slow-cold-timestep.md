@@ -57,7 +57,7 @@ threshold of its sense inverter, whose output `s1` has just risen from 0.23 V to
 0.58 V in one step of 184 ps. When `s1` flips, the idle flag rises and grants
 phase A, whose drivers and switches then all move within about 1 ns. Every other
 idle crossing of the run took the same steps through `s1` (about 260, 190, 140 and
-180 ps) and then continued at about 40 ps; this one failed on every retry down
+180 ps) and then continued at about 40 ps. This one failed on every retry down
 to the minimum step. The ngspice log names no node, which ngspice prints when
 Newton stops on a device's own convergence flag rather than on a node voltage.
 The earlier stops, 3.7 ns to 3.8 ns after an edge, fall at the same place in the
