@@ -63,7 +63,13 @@ Newton stops on a device's own convergence flag rather than on a node voltage.
 The earlier stops, 3.7 ns to 3.8 ns after an edge, fall at the same place in the
 cycle, where an idle detector releases the next phase.
 
+The same deck on commit 0f35575, whose stage holds its own reference
+decoupling, stopped the same way at 2.14218 us, 3.85 ns after the edge of clock
+64, on the same crossing of the S idle detector (`s1` from 0.24 V to 0.59 V in
+one step of 184 ps). That flag is the only one that releases two phases at once,
+A and the OTA2 reset pr2.
+
 The failing step is therefore set by the truncation-error control over the
-idle detector's switching, not by the reference pins: 1 pF and 10 pF on them
-only moved the stop. No change to the circuit or the bench that removes it has
+idle detector's switching, not by the reference pins, since 1 pF and 10 pF on
+them only moved the stop. No change to the circuit or the bench that removes it has
 been found yet, so the macro benches keep trtol at 1.
