@@ -47,4 +47,5 @@ The earlier stop of the typical burst with 1 pF on its pins came with trtol at 7
 A copy of the typical burst deck with 2 nH in series with each 50 ohm reference
 source, kept outside the repository, gave the same codes (1, 511, 640 and 1022),
 1.6226 mW and 2.432 uA from vrefp in 2010 s of CPU. With the stage's 1 pF the
-source's 2 nH forms a tank of sqrt(L/C) = 45 ohm behind 50 ohm, which is damped.
+source's 2 nH resonates at 3.6 GHz with a Q of about 0.9 against the 50 ohm, so
+a kick rings out within a nanosecond.
