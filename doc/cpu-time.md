@@ -80,9 +80,9 @@ against 280 s with the fingers merged, with the same code and figures.
 
 Every `convert` run and the `model` bench rerun the model's block decks at their
 corner. The sub-ADC thresholds now come from `model/subadc.sp`, two ramps of
-860 ns in all, which took 37 s of CPU at typical, against 101 s for the
-`subadc` bench that served before (both on the schematic sub-ADC, run side by
-side on a machine shared with other runs). The noise deck's operating point now
+860 ns in all, which took 37 s of CPU at typical and 30 s at slow_cold, against
+101 s at typical for the `subadc` bench that served before (both on the
+schematic sub-ADC, on a machine shared with other runs). The noise deck's operating point now
 converges by gmin stepping, and its run takes about 2 s where the transient
 fallback took 8 s on the nominal corner and 78 s before failing on a mismatch
 sample. `signoff sim signoff/leabit.toml model --corner typical --samples 5 -j 1`
@@ -98,6 +98,7 @@ commands took:
 |---|---|---|---|
 | convert | typical | 1957 | 1857 for the burst |
 | convert | slow_cold | 2076 | 1911 for the burst |
+| wake | typical | 415 | |
 | wake | slow_cold | 574 | 567 |
 | sleep | typical, slow_cold, fast_hot | 98, 97, 100 | 94 at typical |
 | gain, with its low-supply case | typical, slow_cold | 174, 177 | |

@@ -38,7 +38,7 @@ decoupling gave the figures of the bare-pin design:
 | `gain` at typical and slow_cold, each with its low-supply case | 0.0785 % and 0.0193 % | 174 and 176, each for both cases |
 | `convert` at typical | codes 1, 511, 640 and 1022, 0.50 LSB, 1.6225 mW, model agreement 0 | 1957, of which 1857 in the burst |
 | `convert` at slow_cold | codes 1, 511, 640 and 1022, 0.50 LSB, 1.1777 mW, model agreement 0 | 2076, of which 1911 in the burst |
-| `wake` at slow_cold | code 972, 1.1662 us, 0.30 LSB | 574 |
+| `wake` at typical and slow_cold | code 972, 1.1662 us, 0.30 LSB at both | 415 and 574 |
 | `sleep` at typical, slow_cold and fast_hot | 0.043, 0.014 and 1.147 uA, clock stopped 0.057, 0.026 and 1.240 uA | 98, 97 and 99 |
 
 The earlier stop of the typical burst with 1 pF on its pins came with trtol at 7
