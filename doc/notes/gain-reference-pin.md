@@ -31,7 +31,8 @@ DAC switches draw their charge from it whatever drives the pin, and no bench
 adds pin capacitance.
 
 With the extracted OTA and array and trtol at 1, the runs on the stage with its
-decoupling gave the figures of the bare-pin design:
+decoupling gave the codes and figures of the CI run of commit 8410897 with bare
+pins, where that run has them:
 
 | Run | Result | CPU (s) |
 |---|---|---|

@@ -1,11 +1,12 @@
 # Model thresholds on mismatch samples
 
 The model took its comparator thresholds from the `subadc` bench (`tb/subadc.sp`).
-That bench times each decision with the input 5 mV beyond the nominal threshold
-and finds the thresholds with ramps from 73 mV to 127 mV. On a mismatch sample
-whose comparator offset moves a threshold past 105 mV, the decision test sees no
-flip, the bench prints "a decision, a flip or a current was not found", and the
-parameter run of `convert` or `model` stops. So a sample never reached the model.
+That bench times each decision with the input stepping from 5 mV inside to 5 mV
+beyond the nominal threshold, and finds the thresholds with ramps from 73 mV to
+127 mV. On a mismatch sample whose comparator offset moves a threshold by more
+than 5 mV, a decision test sees no flip, the bench prints "a decision, a flip or
+a current was not found", and the parameter run of `convert` or `model` stops.
+So a sample never reached the model. Samples 4 and 5 below are such samples.
 
 The model now reads its thresholds from a deck of its own, `model/subadc.sp`. It
 ramps the input at 0.6 V of common mode from 42 mV below to 42 mV above each
