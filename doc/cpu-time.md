@@ -99,6 +99,7 @@ commands took:
 | convert | typical | 1957 | 1857 for the burst |
 | convert | slow_cold | 2076 | 1911 for the burst |
 | wake | typical | 415 | |
+| wake | fast_hot | 393 | |
 | wake | slow_cold | 574 | 567 |
 | sleep | typical, slow_cold, fast_hot | 98, 97, 100 | 94 at typical |
 | gain, with its low-supply case | typical, slow_cold | 174, 177 | |

@@ -39,7 +39,7 @@ pins, where that run has them:
 | `gain` at typical and slow_cold, each with its low-supply case | 0.0785 % and 0.0193 % | 174 and 176, each for both cases |
 | `convert` at typical | codes 1, 511, 640 and 1022, 0.50 LSB, 1.6225 mW, model agreement 0 | 1957, of which 1857 in the burst |
 | `convert` at slow_cold | codes 1, 511, 640 and 1022, 0.50 LSB, 1.1777 mW, model agreement 0 | 2076, of which 1911 in the burst |
-| `wake` at typical and slow_cold | code 972, 1.1662 us, 0.30 LSB at both | 415 and 574 |
+| `wake` at typical, slow_cold and fast_hot | code 972, 1.1662 us, 0.30 LSB at each | 415, 574 and 393 |
 | `sleep` at typical, slow_cold and fast_hot | 0.043, 0.014 and 1.147 uA, clock stopped 0.057, 0.026 and 1.240 uA | 98, 97 and 99 |
 
 The earlier stop of the typical burst with 1 pF on its pins came with trtol at 7
