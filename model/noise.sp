@@ -6,19 +6,13 @@
 vdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 
-* References and VCM through 50 ohm, with 1 pF on each pin
-* The pin, its ESD and its wiring hold about 1 pF. Without it vrefp has only
-* junctions behind 50 ohm, and the operating point at typical stopped with
-* "timestep too small" on that node.
+* References and VCM through 50 ohm
 vrefp_src refp_src 0 0.8
 rrefp refp_src vrefp 50
-cpin_refp vrefp 0 1p
 vrefn_src refn_src 0 0.4
 rrefn refn_src vrefn 50
-cpin_refn vrefn 0 1p
 vcm_src cm_src 0 0.6
 rcm cm_src vcm 50
-cpin_cm vcm 0 1p
 
 * Input through 100 ohm per side
 vinp_src inp_src 0 dc 0.6 ac 1
@@ -97,6 +91,14 @@ esum1 n1 0 xres.c1pb xres.x1p 0.5
 esum2 n2 n1 xres.c2pb xres.x1p 0.5
 esum3 n3 n2 xres.x1n xres.c1nb 0.5
 esum4 sample n3 xres.x1n xres.c2nb 0.5
+
+* Tie every node to ground through 10 Gohm
+* In tracking the plates of C3 and C4 and the CMFB capacitors of both OTAs float
+* behind open switches. Newton then failed on the operating point, and the
+* transient fallback left the servo inductors without current, so the outputs
+* sat at 0.51 V and mismatch samples 1 and 5 found no point at all. The shunts
+* carry no noise.
+.option rshunt=1e10
 
 .control
 set num_threads=1
