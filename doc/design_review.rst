@@ -185,6 +185,67 @@ from the run that the row names.
        DAC's charge), the README states the current and the 50 ohm source it
        assumes, and the wake code at +360 mV is 972.
      - ``wake`` at every corner (code 972), ``convert`` (reference current)
+   * - R17
+     - The input tail carries more than each fold source at every corner
+       (173, 121 and 237 uA against 138, 106 and 172 uA at typical,
+       slow_cold and fast_hot), so once an OTA's input error passes 60 mV
+       to 80 mV the PMOS cascode on the heavy side cuts off and its fold
+       node collapses. The recovery depends on the residue size.
+     - serious
+     - Not mended. The ``ota`` bench prints each OTA's fold-source to tail
+       ratio (0.69 to 0.88 at the corners and crossings, against 1.2 in the
+       row ``ota_fold_ratio``), and three attempts within the OTA's power
+       either cost the slow_cold gain (0.979 % with a 100 uA tail) or missed
+       the ratio at fast_wcs (``doc/notes/ota-fold-ratio.md``). The
+       ``ota_step`` bench shows the cut-off: the lowest cascode current is
+       -1.4 uA to +2.6 uA against 52 uA at rest, and OTA2 settles 0.41 %
+       high from a 0.4 V step at slow_cold. Both rows stand in
+       ``signoff/pending``.
+     - ``ota`` (``fold_ratio``) and ``ota_step`` at every corner
+   * - R18
+     - Each booster's 24/4 um NMOS mirror puts a pole at 31 to 41 MHz, below
+       the main loops' 56 to 84 MHz crossover, and the PMOS booster tails
+       sit below VDSAT at typical and slow_cold. No bench showed the eight
+       booster loops.
+     - serious
+     - The booster mirrors are 10/0.5 um with their output side cascoded
+       from a local ``vbc`` line, which puts the mirror pole near 800 MHz.
+       The PMOS booster pairs are wider at a lower VSG, so their tails keep
+       60 mV over VDSAT at slow_cold, and the NMOS booster tails carry
+       68 uA with 125 fF on each output. The ``ota`` bench breaks each
+       booster loop at its output and gives 60.8 deg to 67.5 deg over the
+       corners and crossings, against the row ``ota_booster_margin``
+       (``doc/notes/ota-booster-loop-margin.md``). Each OTA draws 0.509 mA
+       at typical against 0.541 mA before.
+     - ``ota`` at every corner, row ``ota_booster_margin``
+   * - R19
+     - The gain row was read at one input level with d = 0, and a
+       large-signal term of up to 0.11 % partly cancelled the finite-gain
+       term. The ``ota`` bench loaded OTA2 with a feedback factor of 0.77
+       against 0.59 in the stage.
+     - serious
+     - The ``gain_cases`` bench runs seven chained cycles and prints the
+       signed errors of phase A, phase H and the average for d = -1, 0 and
+       +1 at a small and a large residue, each beside its finite-gain term
+       from the summing nodes, and ``doc/gain-budget.md`` gives the budget
+       term by term. Its worst case misses 0.25 % (0.424 % at typical, on
+       the current OTA) through charge terms of 24 uV to 453 uV that act as
+       offsets after S, cause not found
+       (``doc/notes/gain-chained-charge-terms.md``), so the row
+       ``gain_every_case`` stands in ``signoff/pending`` and the ``gain``
+       rows keep the tracked level pair. The ``ota`` bench loads OTA2 with
+       the stage's own switches and array in phase S. The model takes the
+       settled gain of each residue size from the ``ota_step`` bench.
+     - ``gain_cases`` at typical, ``gain`` at every corner and on 20
+       samples, ``model_agreement``
+   * - R20
+     - The model could not follow a mismatch sample: the sub-ADC deck's
+       decision test sat 5 mV beyond the nominal thresholds and its ramps
+       covered 73 mV to 127 mV, and the noise deck found no operating point
+       on one sample.
+     - moderate
+     - SUB_ADC_R20
+     - ``make seeds`` (``agree_lsb`` on every sample), ``model`` bench
    * - P1
      - The burst, wake and gain benches run on schematic cells. A 2 fF
        coupling from an OTA output to its summing node in the drawn OTA adds

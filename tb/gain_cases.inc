@@ -32,20 +32,13 @@
 vdd vdd 0 pwl(0 0 20n {vdd})
 vdvdd dvdd 0 pwl(0 0 20n {dvdd})
 
-* Drive the references and VCM through 50 ohm, with 1 pF on each pin
-* The pin, its ESD and its wiring to the stage hold about 1 pF. Without it
-* vrefp had only the junctions of the open DAC switches, a time constant near
-* 1 ps behind 50 ohm, and the extracted core stopped at slow_cold with
-* "timestep too small" on that node (doc/notes/gain-reference-pin.md).
+* Drive the references and VCM through 50 ohm
 vrefp_src refp_src 0 0.8
 rrefp refp_src vrefp 50
-cpin_refp vrefp 0 1p
 vrefn_src refn_src 0 0.4
 rrefn refn_src vrefn 50
-cpin_refn vrefn 0 1p
 vcm_src cm_src 0 0.6
 rcm cm_src vcm 50
-cpin_cm vcm 0 1p
 
 * Drive the clock through 50 ohm with 200 ps edges
 vclk clk_src 0 pulse(0 {dvdd} {tstart} 200p 200p {tclk/2 - 200p} {tclk})
