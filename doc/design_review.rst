@@ -16,7 +16,11 @@ another run (the first cut's figures in the failing case, or
 ``doc/crossings.md``). The figures that rows R2, R6, R7, R10, R14 and R15
 give for the model, the wake count of 4 clocks, the faster gain boosters and
 trtol at 1 come from the ``.ci/run`` of commit 8410897 on a clean clone, or
-from the run that the row names.
+from the run that the row names. Rows R17 to R20 come from a review of the
+drawn core. Their failing cases give the review's own figures, and their
+fixes give figures from single bench runs on the extracted OTA and array
+(``signoff sim signoff/leabit.toml BENCH --corner C --samples 0``), which the
+notes that each row names list with their commits.
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +248,17 @@ from the run that the row names.
        covered 73 mV to 127 mV, and the noise deck found no operating point
        on one sample.
      - moderate
-     - SUB_ADC_R20
+     - The model finds its thresholds in a deck of its own
+       (``model/subadc.sp``), two rising ramps 42 mV either side of +-100 mV
+       in 2 mV steps, which reports a threshold only where the flip falls
+       inside its ramp (``doc/notes/model-subadc-offset-range.md``). It
+       takes 37 s of CPU at typical against 101 s for the ``subadc`` bench,
+       which still serves the rows ``comparator_decision`` and
+       ``subadc_threshold`` at the nominal corners. The noise deck carries
+       ``rshunt`` of 10 Gohm on its floating plates and converges on every
+       sample (``doc/notes/model-noise-operating-point.md``). On five
+       samples at typical the thresholds ranged 96 mV to 106 mV and -108 mV
+       to -98 mV.
      - ``make seeds`` (``agree_lsb`` on every sample), ``model`` bench
    * - P1
      - The burst, wake and gain benches run on schematic cells. A 2 fF
