@@ -131,9 +131,14 @@ Two commands do all the work on a fresh machine:
 | `make convert` | Draws and extracts the core, runs the burst of four conversions at the typical corner on the transistors, then the model on the same levels with that corner's block parameters, and prints each code with its error and the model's agreement. Set `CORNER=slow_cold` or `CORNER=fast_hot` for another corner. |
 | `make test` | Builds the controller and the core from source, runs the project's own tests, runs `signoff run` whole on every configuration in `signoff/`, prints `signoff/pending` and ends with a line `N passed, N failed`. This is what `.ci/run` calls. |
 
-`make wake`, `make sleep`, `make gain`, `make gain_skew`, `make ota`,
-`make bias`, `make phasegen`, `make subadc`, `make ron` and `make model` run
-one bench at one corner in the same way. `make logic` runs the logic bench and
+`make wake`, `make sleep`, `make gain`, `make gain_skew`, `make gain_cases`,
+`make ota`, `make ota_step`, `make bias`, `make phasegen`, `make subadc`,
+`make ron` and `make model` run one bench at one corner in the same way.
+`gain_cases` runs seven chained residue cycles and prints the signed error of
+phase A, phase H and the average for every d at two residue sizes, with its
+terms (`doc/gain-budget.md`), and `ota_step` steps each OTA into its own
+network by 0.4 V and 0.04 V and prints its lowest cascode current and its
+settled errors. `make logic` runs the logic bench and
 the reset test in Icarus, and `make flow` takes the controller through the
 flow. `make ramp` runs the model's ramp at one corner (DNL and INL of every
 code), `make seeds` runs the burst at typical on five mismatch seeds
@@ -210,10 +215,10 @@ so the macro powers down even when the clock stops with the request.
 | `cells/` | one subcircuit a file: `ota`, `bias`, `caparray`, `capswitch`, `subadc`, `phasegen`, and the levels above, `residue` and `leabit` |
 | `rtl/` | the controller and its `d_cosim` wrapper |
 | `model/` | the real-number model (`leabit_model.sv`, `leabit_analog.sv`), its testbench, its parameter script (`params.tcl`, which runs the block benches), its runs (`run.tcl`), the `model` bench (`bench.tcl`) and its measures (`measure.tcl`) |
-| `tb/` | ngspice benches, `ctrl.inc` (the controller with its output cells), and the Icarus logic and reset testbenches |
+| `tb/` | ngspice benches, `macro.inc` (the supplies, references, clock and input of the macro benches), `ctrl.inc` (the controller with its output cells), and the Icarus logic and reset testbenches |
 | `layout/` | Magic Tcl scripts that draw the OTA and the capacitor array |
 | `flow/` | the controller through OpenROAD-flow-scripts on ihp-sg13g2 (`config.mk`, `constraint.sdc`, `run.tcl`) |
-| `scripts/` | `convert.tcl` (the burst and the model's agreement), `codes.tcl` (code errors of a run), `agree.tcl` (model against transistor codes), `logic.tcl` (the logic bench), `flow_figures.tcl` (violations and slack of the routed controller), `merge_fingers.tcl` (merges the fingers of the extracted OTA), `plot_layout.py` and `plot_curves.tcl` (plots), `plots.toml` (the plot benches, kept out of `signoff/`), `datasheet_tables.tcl` (the datasheet's figure tables) and `test.tcl` (the test command) |
+| `scripts/` | `convert.tcl` (the burst and the model's agreement), `codes.tcl` (code errors of a run), `gain.tcl` (the signed errors and terms of the chained gain cases), `agree.tcl` (model against transistor codes), `logic.tcl` (the logic bench), `flow_figures.tcl` (violations and slack of the routed controller), `merge_fingers.tcl` (merges the fingers of the extracted OTA), `plot_layout.py` and `plot_curves.tcl` (plots), `plots.toml` (the plot benches, kept out of `signoff/`), `datasheet_tables.tcl` (the datasheet's figure tables) and `test.tcl` (the test command) |
 | `signoff/` | `leabit.toml` (the macro), `ota.toml` and `caparray.toml` (the drawn cells, kind analog), the locked limits and `pending` |
 | `tests/` | the project's own tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the model, the logic bench, the burst on five seeds, the design review table, CPU times, crossings, switch sweep, plots and the notes on design failures |
