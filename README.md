@@ -214,7 +214,7 @@ so the macro powers down even when the clock stops with the request.
 |---|---|
 | `cells/` | one subcircuit a file: `ota`, `bias`, `caparray`, `capswitch`, `subadc`, `phasegen`, and the levels above, `residue` and `leabit` |
 | `rtl/` | the controller and its `d_cosim` wrapper |
-| `model/` | the real-number model (`leabit_model.sv`, `leabit_analog.sv`), its testbench, its parameter script (`params.tcl`, which runs the block benches), its runs (`run.tcl`), the `model` bench (`bench.tcl`) and its measures (`measure.tcl`) |
+| `model/` | the real-number model (`leabit_model.sv`, `leabit_analog.sv`), its testbench, its parameter script (`params.tcl`, which runs the ota, ota_step and phasegen benches and its own sub-ADC, capacitance and noise decks), its runs (`run.tcl`), the `model` bench (`bench.tcl`) and its measures (`measure.tcl`) |
 | `tb/` | ngspice benches, `macro.inc` (the supplies, references, clock and input of the macro benches), `ctrl.inc` (the controller with its output cells), and the Icarus logic and reset testbenches |
 | `layout/` | Magic Tcl scripts that draw the OTA and the capacitor array |
 | `flow/` | the controller through OpenROAD-flow-scripts on ihp-sg13g2 (`config.mk`, `constraint.sdc`, `run.tcl`) |
