@@ -26,7 +26,7 @@ summing nodes sit at -e/2 and +e/2 for an OTA input error e.
 | track (n = 27 to 0) | C1 and C2 sample `vin` with kTC noise of rms `ktc_uv`. OTA1 is in reset. |
 | A(k) | OTA1 settles from 0 V towards Va = ((C1 + C2) x - C2 d Vr)/C1 - (Ct1/C1) e1(Va). C3 samples the settled o1 with noise. |
 | H(k) | OTA1 settles from the end of A towards Vh = ((C1 + C2) x - C1 d Vr)/C2 - (Ct1/C2) e1(Vh). C4 samples it with noise. |
-| S(k + 1) | OTA2 settles from 0 V towards o2 = (C3 Va + C4 Vh)/(C3 + C4) - (Ct2/(C3 + C4)) e2(o2). C1 and C2 sample o2 with noise. |
+| S(k + 1) | OTA2 settles from 0 V towards o2 = (1 + g(m)) m, with m = (C3 Va + C4 Vh)/(C3 + C4) - (Ct2/(C3 + C4)) e2(m). C1 and C2 sample o2 with noise. |
 
 Here x is the sampled voltage, d the registered decision, Vr = 0.4 V, Ct1 =
 C1 + C2 + Cx1 and Ct2 = C3 + C4 + Cx2, where Cx is everything else on the summing
@@ -38,6 +38,11 @@ v = target + (start - target) exp(-t/tau) over the phase's settling time, with
 the closed-loop time constant tau of its OTA. The noise is Gaussian from a fixed
 seed, `ktc_uv` on each sample of C1 and C2 and scaled by sqrt((C1 + C2)/C) on
 C3 and C4.
+
+The large-signal term g is the part of the stage's settled gain error that the
+model's own capacitors and OTA gains do not give. It is taken at two residue
+sizes, interpolated linearly in the size of m between them and held beyond
+them.
 
 The comparators decide on `vin` at the falling edge of n = 0, and in H(k) on o1
 `strobe_ns` after the phase starts, part way through its settling. `dh` is set
@@ -68,6 +73,8 @@ repeated name or a line it cannot read.
 | `settle_ns` | one clock less the largest phase gap and the early lead | `tb/phasegen.sp` |
 | `strobe_ns` | half a clock less the largest phase gap | `tb/phasegen.sp` |
 | `thr_hi_mv thr_lo_mv` | comparator thresholds at 0.6 V of common mode, offsets included | `model/subadc.sp`, a rising ramp of 2 mV a strobe over 42 mV either side of each nominal threshold |
+| `gain_small_mv gain_small_pct` | settled gain error of the stage at a 40 mV residue, the signed errors of OTA1 in A and OTA2 in S added | `tb/ota_step.sp`, each OTA stepped from reset into its own network |
+| `gain_large_mv gain_large_pct` | the same at a 400 mV residue | `tb/ota_step.sp` |
 | `ktc_uv` | rms noise sampled on C1 and C2 at the end of tracking | `model/noise.sp`, `.noise` from 1 kHz to 100 GHz |
 
 The noise is an estimate. ngspice has no periodic noise analysis and its devices
