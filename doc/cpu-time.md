@@ -111,6 +111,30 @@ clock source, run on the same machine right after it, took 583 s and 20862 time
 points against 574 s and 20844, and gave the same code (972 at 1371.782 ns), so
 the decoupling and the include cost no CPU time.
 
+## OTA benches after the booster rework
+
+The `ota` bench now breaks the eight booster loops and loads OTA2 with the
+stage's own network in phase S, and two benches were added. Each figure is the
+user plus system time of `signoff sim signoff/leabit.toml BENCH --corner C
+--samples 0` on the extracted OTA and array, on a machine shared with other
+runs.
+
+| Bench | Corner | CPU (s) | Run |
+|---|---|---|---|
+| ota, with its 1.14 V case | typical | 48.0 | commit f45932d |
+| ota, with its 1.14 V case | slow_cold | 77.3 | commit f45932d |
+| ota, with its 1.14 V case | fast_hot | 45.3 | commit f45932d |
+| ota_step | typical, slow_cold, fast_hot | 16.6, 18.4, 17.8 | merge 4f65db9 |
+| gain_cases | typical | 164.5 | merge 4f65db9 |
+| gain_cases | typical | 182.2 | commit fb0d128, stage decoupling in place |
+| model | slow_cold | 195.4 | commit fb0d128, with the ota_step run and the new sub-ADC deck |
+
+The `ota` bench took about 7 s before, so the new bench adds about 40 s to each
+of its runs, which CI makes about a dozen times (three corners and the low-supply
+case, the OTA's own configuration and the model's parameter runs). The old OTA
+ran at the same `ota_step` corners in 24.9 s, 20.2 s and 26.8 s (commit
+5eb12ee with the bench added).
+
 ## Simulator options and their evidence
 
 Each option was compared on the same deck and corner, schematic cells of commit
