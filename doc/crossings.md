@@ -97,6 +97,45 @@ as wide, which gives 0.0118 % at fast_wcs and 0.0192 % at slow_cold on the
 drawn OTA (`doc/notes/ota-booster-current.md`). The figures in the tables above
 are those of the OTA before this change.
 
+## After the booster rework
+
+The OTA's gain boosters were reworked after the runs above (short cascoded
+mirrors, wider PMOS booster pairs, 68 uA NMOS booster tails with 125 fF on
+each output), so `ota`, `ota_step` and `gain` were run again at the four
+crossings on the reworked OTA, extracted with the array. The `ota` figures
+come from `signoff sim tb/crossings.toml ota --corner C --samples 0` on commit
+f45932d, the `ota_step` and `gain` figures from `signoff sim tb/crossings.toml
+ota_step gain --corner C --samples 0` on commit ed3a906, which also holds the
+stage's reference decoupling. The fast_hot_low `ota` figures are those of the
+1.14 V case of the fast_hot corner, which is the same corner.
+
+| Bench | Figure | Limit | slow_cold | fast_hot_low | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|---|
+| `ota` | `a0_db`, worst (dB) | at least 66 | 82.7 | 74.0 | 81.0 | 76.7 |
+| `ota` | `pm_deg`, worst (deg) | at least 60 | 80.6 | 78.3 | 79.0 | 78.9 |
+| `ota` | `booster_pm_deg`, worst (deg) | at least 60 | 61.3 | 62.3 | 60.8 | 62.5 |
+| `ota` | `fold_ratio` | at least 1.2 | **0.861, missed** | **0.722, missed** | **0.875, missed** | **0.692, missed** |
+| `ota_step` | `i_cascode_min_ua`, worst (uA) | at least 1 | **-1.42, missed** | 1.12 | **-1.64, missed** | **-9.50, missed** |
+| `ota_step` | `err1_pct` (%) | at most 0.053 | **0.185, missed** | 0.013 | 0.037 | 0.012 |
+| `ota_step` | `err2_pct` (%) | at most 0.027 | **0.412, missed** | 0.010 | 0.025 | 0.009 |
+| `gain` | `err_pct` (%) | at most 0.25 | 0.118 | 0.056 | 0.027 | 0.050 |
+
+The slow_cold `ota` and `gain` figures are those of the same commits at the
+slow_cold corner (`signoff/leabit.toml`), and its `ota_step` figures come from
+merge 4f65db9. CPU per run: `ota` 45 s to 77 s, `ota_step` and `gain`
+together 170 s to 183 s.
+
+The gain row holds at every crossing, 0.118 % at slow_cold being the worst,
+and the fast_wcs case that missed before is now 0.050 %. A cascode still cuts
+off in the 0.4 V steps at three of the four crossings, since each fold source
+carries less than the tail (`doc/notes/ota-fold-ratio.md`). Only at slow_cold,
+with the slow transistors and the wcs passives together, do the settled step
+errors miss their shares (`doc/notes/ota-step-slow-cold.md`); slow_bcs, with
+the same transistors, supply and temperature, meets them. These rows stand
+in `signoff/pending`.
+
+BURST_FAST_HOT_LOW
+
 The case that the review named for the OTA, ff at 1.14 V and 85 C, is kept in CI
 as the rows `ota_gain_low_supply` and `gain_low_supply` at fast_hot with vdd and
 dvdd at 1.14 V, which is the fast_hot_low crossing.
