@@ -92,9 +92,11 @@ While converting, the macro draws a mean of 2.4 uA from `vrefp` and returns
 2.4 uA into `vrefn` at typical (2.2 uA to 2.7 uA over the corners, `i_refp_ua`
 and `i_refn_ua` of `convert` in the CI run of commit 8410897, extracted core): about 2 uA of DC current in the sub-ADC's
 threshold ladder and the rest the DAC's charge. Through 50 ohm that moves each
-reference by about 0.12 mV, 0.06 % of full scale. In power-down the ladder is off. Decouple
-the reference pins off the macro, because it holds no reference decoupling of
-its own.
+reference by about 0.12 mV, 0.06 % of full scale. In power-down the ladder is off. The
+residue stage holds about 1 pF of MIM capacitance from each of `vrefp`, `vrefn`
+and `vcm` to `vss`, which takes the DAC's charge at the stage, and a burst with
+2 nH in series with each 50 ohm source gave the same codes as without
+(`doc/notes/gain-reference-pin.md`).
 
 ## Performance
 
