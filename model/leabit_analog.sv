@@ -114,9 +114,12 @@ module leabit_analog (
       $fatal(1, "leabit_analog: %s needs 0 < gain_small_mv < gain_large_mv", path);
     finite_gain = 1;
 
-    // Take the stage's measured gain error at each size over the model's own
-    extra_small = gain_small_pct / 100.0 - own_error(gain_small_mv / 1000.0);
-    extra_large = gain_large_pct / 100.0 - own_error(gain_large_mv / 1000.0);
+    // Take the change of the measured gain error from the small size to the large
+    // Only the change beyond the model's own is added, because the step runs
+    // carry constant terms of their own networks that the stage does not have.
+    extra_small = 0.0;
+    extra_large = (gain_large_pct - gain_small_pct) / 100.0
+                  - (own_error(gain_large_mv / 1000.0) - own_error(gain_small_mv / 1000.0));
     $display("leabit_analog: parameters from %s", path);
   endtask
 

@@ -39,10 +39,14 @@ the closed-loop time constant tau of its OTA. The noise is Gaussian from a fixed
 seed, `ktc_uv` on each sample of C1 and C2 and scaled by sqrt((C1 + C2)/C) on
 C3 and C4.
 
-The large-signal term g is the part of the stage's settled gain error that the
-model's own capacitors and OTA gains do not give. It is taken at two residue
-sizes, interpolated linearly in the size of m between them and held beyond
-them.
+The large-signal term g is the change of the stage's settled gain error from a
+40 mV residue to a 400 mV residue that the model's own capacitors and OTA gains
+do not give. It is zero at the small size, interpolated linearly in the size
+of m up to the large one and held beyond it. Only the change is taken, because
+the step runs also carry constant terms of their own networks: with the whole
+measured error the model gave code 0 for -399 mV at typical, where the
+transistors give 1, and with the change alone it gives the transistors' codes
+on the nominal run and the seeds' parameter files.
 
 The comparators decide on `vin` at the falling edge of n = 0, and in H(k) on o1
 `strobe_ns` after the phase starts, part way through its settling. `dh` is set

@@ -36,5 +36,7 @@ in `ota-fold-ratio`. At typical and fast_hot both OTAs meet their shares
 (OTA1 0.034 % and 0.024 %, OTA2 0.016 % and 0.006 %), and the `gain` bench
 meets its row at slow_cold (0.118 %), so the rows `ota_step_error_ota1` and
 `ota_step_error_ota2` stand in `signoff/pending` with these figures. The
-model takes the signed errors of both sizes as the stage's settled gain,
-which puts its SNDR at slow_cold at 55.6 dB against 60.3 dB before.
+model takes the change of the summed signed errors from the small step to the
+large one as its large-signal term, +0.60 % at slow_cold, which puts its SNDR
+there at 53.8 dB against 60.3 dB before (`tclsh model/run.tcl -sine` on the
+parameter file of the `model` bench run of commit fb0d128).
