@@ -134,7 +134,10 @@ errors miss their shares (`doc/notes/ota-step-slow-cold.md`); slow_bcs, with
 the same transistors, supply and temperature, meets them. These rows stand
 in `signoff/pending`.
 
-BURST_FAST_HOT_LOW
+The burst at fast_hot_low on the same circuits (`signoff sim tb/crossings.toml
+convert --corner fast_hot_low --samples 0`, 1529 s of CPU on a shared machine)
+gave codes 1, 511, 640 and 1022, a worst error of 0.50 LSB, 1.718 mW of active
+power and the model's codes exactly (`agree_lsb` 0).
 
 The case that the review named for the OTA, ff at 1.14 V and 85 C, is kept in CI
 as the rows `ota_gain_low_supply` and `gain_low_supply` at fast_hot with vdd and
