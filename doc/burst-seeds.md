@@ -94,26 +94,27 @@ and ended the command with a failure. The current `convert` bench prints it.
 
 ## On the current design
 
-`make seeds` was run again on commit 36dc0b7, which has the wake count of 4
-clocks, trtol at 1, the gain boosters at twice the current and the `convert`
-command with the model's agreement. The nominal run and samples 1 and 2 of that
-invocation were stopped from outside after their first code, by a command that
-ended every running `scripts/convert.tcl` on the machine, and they were not run
-again for lack of time. Samples 3 to 5 finished:
+`make seeds` was run again on commit 5a1d8bd, which has the reworked gain
+boosters, the stage's own reference decoupling, the model's own sub-ADC deck
+and the noise deck that converges on every sample. All six runs finished and
+printed `agree_lsb`. The command took 10351 s of user CPU and 33 s of system
+CPU (173.1 CPU-minutes) and 1820 s of wall time, with the six bursts side by
+side on 8 cores shared with other runs.
 
 | Run | -399 mV | 0 V | +100.4 mV | +399 mV | Worst error (LSB) | `agree_lsb` | Power (mW) | Analysis time (s) |
 |---|---|---|---|---|---|---|---|---|
-| seed 3 | 1 (0.22) | 511 (0.50) | 640 (0.01) | 1021 (1.22) | 1.22 | 1 | 1.716 | 1512 |
-| seed 4 | 1 (0.22) | 511 (0.50) | 640 (0.01) | 1022 (0.22) | 0.50 | 0 | 1.611 | 1502 |
-| seed 5 | 0 (0.78) | 510 (1.50) | 639 (1.01) | 1021 (1.22) | 1.50 | none | 1.622 | 1631 |
+| nominal | 1 (0.22) | 511 (0.50) | 640 (0.01) | 1022 (0.22) | 0.50 | 1 | 1.547 | 1669 |
+| seed 1 | 1 (0.22) | 511 (0.50) | 640 (0.01) | 1022 (0.22) | 0.50 | 1 | 1.560 | 1689 |
+| seed 2 | 1 (0.22) | 512 (0.50) | 640 (0.01) | 1022 (0.22) | 0.50 | 1 | 1.510 | 1684 |
+| seed 3 | 1 (0.22) | 511 (0.50) | 640 (0.01) | 1022 (0.22) | 0.50 | 1 | 1.632 | 1692 |
+| seed 4 | 1 (0.22) | 511 (0.50) | 640 (0.01) | 1022 (0.22) | 0.50 | 1 | 1.519 | 1682 |
+| seed 5 | 1 (0.22) | 511 (0.50) | 640 (0.01) | 1022 (0.22) | 0.50 | 1 | 1.538 | 1681 |
 
-Seeds 4 and 5 give the same codes as before the change, and seed 3 moves by
-one code at each end of full scale. For seed 5 the model's parameter run failed: the
-`.noise` deck of `model/noise.sp` found no operating point on that mismatch
-draw ("Transient op failed, timestep too small"), so the command printed no
-`agree_lsb` there. The deck now converges on every sample
-(`doc/notes/model-noise-operating-point.md`), and the model's thresholds come
-from ramps that cover the offset budget (`doc/notes/model-subadc-offset-range.md`).
-`signoff sim signoff/leabit.toml model --corner typical --samples 5` gave
-parameters and a model SNDR on the nominal run and on all five samples, but
-`make seeds` has not been run again since.
+Every seed stays within 0.5 LSB, and only seed 2 reads 512 at 0 V, an offset
+of 0 to +1 LSB. In that run the model took the whole settled error of the OTA
+steps as the stage's gain and read code 0 at -399 mV on every run, one below
+the transistors. The model now takes only the change of that error between the
+two step sizes (`doc/model.md`). Run alone on each run's own parameter file
+(`tclsh model/run.tcl -levels -399 0 100.4 399 -params FILE`), it gives the
+transistors' four codes on the nominal run and on seeds 1, 3, 4 and 5, and
+511 for the 512 of seed 2, so `agree_lsb` is 0 on five runs and 1 on seed 2.
