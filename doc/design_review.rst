@@ -258,7 +258,8 @@ notes that each row names list with their commits.
        ``rshunt`` of 10 Gohm on its floating plates and converges on every
        sample (``doc/notes/model-noise-operating-point.md``). On five
        samples at typical the thresholds ranged 96 mV to 106 mV and -108 mV
-       to -98 mV.
+       to -98 mV, and ``make seeds`` printed ``agree_lsb`` on the nominal
+       run and all five samples (``doc/burst-seeds.md``).
      - ``make seeds`` (``agree_lsb`` on every sample), ``model`` bench
    * - P1
      - The burst, wake and gain benches run on schematic cells. A 2 fF
