@@ -33,8 +33,7 @@ schematics with junction areas and estimated wire loads.
 ## Results
 
 The figures below come from the `signoff run` of `.ci/run` on a clean clone of
-commit 8410897 (`build/signoff/leabit/spec/values.csv`); the run of commit
-92c7cab, with the same circuits, gave the same values. They are given at the
+commit eeb56fe (`build/signoff/leabit/spec/values.csv`). They are given at the
 three corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss,
 1.14 V, -40 C, wcs passives) and fast_hot (ff, 1.26 V, 85 C, bcs passives).
 Source: "extracted" means that the run simulated the extracted OTA and
@@ -42,33 +41,39 @@ capacitor array with the other blocks as schematics (signoff labels such a run
 "schematic", since some blocks are); "schematic" means that the bench holds no
 drawn block; "model" is the real-number model with its parameters from block
 runs of the same corner. The `bias` bench is "extracted" because both OTAs are
-its load. Where a row gives two figures, the first is OTA1 (or the pd release)
-and the second OTA2 (or the supply ramp). Units are those of the limit. The
-datasheet (`doc/datasheet.md`) gives every row with its minimum, typical and
-maximum, and the model's linearity and noise.
+its load. Where a row gives two figures, the first is OTA1 and the second OTA2.
+Units are those of the limit, and a figure in bold misses its limit and stands
+in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives every row with
+its minimum, typical and maximum, and the model's linearity and noise.
 
 | Row | Figure | Limit | Source | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| `convert` | Burst conversion, worst error | at most 3 LSB | extracted | 0.50 | 0.50 | 0.50 |
-| `model_agreement` | Model against transistors, burst codes | at most 1 LSB | extracted and model | 0 | 0 | 0 |
-| `active` | Active power | at most 3.5 mW | extracted | 1.62 | | |
+| `convert` | Burst conversion, worst error | at most 3 LSB | extracted | 0.50 | 0.78 | 0.50 |
+| `model_agreement` | Model against transistors, burst codes | at most 1 LSB | extracted and model | 0 | 1 | 0 |
+| `active` | Active power | at most 3.5 mW | extracted | 1.55 | | |
 | `wake_time` | Wake-up to the first code | at most 1.5 us | extracted | 1.166 | 1.166 | 1.166 |
 | `wake_time_stretch` | The same against the stretch row | at most 1.2 us | extracted | 1.166 | 1.166 | 1.166 |
 | `wake_error` | First code after wake-up, error | at most 3 LSB | extracted | 0.30 | 0.30 | 0.30 |
-| `sleep` | Sleep current, clock running | at most 2 uA | extracted | 0.043 | 0.013 | 1.147 |
-| `sleep_clock_stopped` | Sleep current, clock stopped with pd | at most 2 uA | extracted | 0.057 | 0.026 | 1.240 |
-| `gain` | Averaged interstage gain error | at most 0.25 % | extracted | 0.079 | 0.019 | 0.065 |
-| `gain_mismatch` | The same, 20 mismatch samples at typical | at most 0.25 % | extracted | 0.056 to 0.115 | | |
-| `gain_low_supply` | The same, ff at 1.14 V and 85 C | at most 0.25 % | extracted | | | 0.090 |
-| `gain_skew` | The same with C2 made 2 % large | at most 0.25 % | extracted | 0.069 | | |
-| `gain_skew_phase_a` | Phase A alone with C2 made 2 % large | at least 0.8 % | extracted | 0.99 | | |
-| `ota_gain` | OTA DC gain at 0 V and +-0.4 V of output, worst | at least 66 dB | extracted | 76.8 | 77.2 | 75.5 |
-| `ota_gain_low_supply` | The same, ff at 1.14 V and 85 C | at least 66 dB | extracted | | | 70.9 |
-| `ota_phase_margin` | OTA phase margin, OTA1 / OTA2 | at least 60 deg | extracted | 78.2 / 74.5 | 86.6 / 78.7 | 74.6 / 72.0 |
-| `cmfb_phase_margin` | CMFB phase margin, worst | at least 45 deg | extracted | 86.9 | 95.0 | 87.1 |
-| `bias_startup` | Bias settling, worst of pd release and supply ramp | at most 250 ns | extracted | 71.5 | 90.8 | 60.8 |
-| `sndr` | Model SNDR, full-scale sine near Nyquist | at least 52 dB | model | | 60.32 | |
-| `sndr_stretch` | The same against the stretch row | at least 56 dB | model | | 60.32 | |
+| `sleep` | Sleep current, clock running | at most 2 uA | extracted | 0.058 | 0.024 | 1.197 |
+| `sleep_clock_stopped` | Sleep current, clock stopped with pd | at most 2 uA | extracted | 0.086 | 0.046 | 1.369 |
+| `gain` | Averaged interstage gain error, tracked pair with d = 0 | at most 0.25 % | extracted | 0.053 | 0.119 | 0.038 |
+| `gain_mismatch` | The same, 20 mismatch samples at typical | at most 0.25 % | extracted | 0.035 to 0.091 | | |
+| `gain_low_supply` | The same, ff at 1.14 V and 85 C | at most 0.25 % | extracted | | | 0.056 |
+| `gain_every_case` | Worst of every d at two residue sizes, chained cycles | at most 0.25 % | extracted | **0.425** | | |
+| `gain_skew` | The same as `gain` with C2 made 2 % large | at most 0.25 % | extracted | 0.043 | | |
+| `gain_skew_phase_a` | Phase A alone with C2 made 2 % large | at least 0.8 % | extracted | 1.00 | | |
+| `ota_gain` | OTA DC gain at 0 V and +-0.4 V of output, worst | at least 66 dB | extracted | 81.4 | 82.7 | 77.6 |
+| `ota_gain_low_supply` | The same, ff at 1.14 V and 85 C | at least 66 dB | extracted | | | 74.0 |
+| `ota_phase_margin` | OTA phase margin, OTA1 / OTA2 | at least 60 deg | extracted | 80.7 / 80.6 | 87.0 / 80.6 | 78.8 / 80.2 |
+| `cmfb_phase_margin` | CMFB phase margin, worst | at least 45 deg | extracted | 89.4 | 97.2 | 89.8 |
+| `ota_booster_margin` | Gain-booster loop margin, worst of eight | at least 60 deg | extracted | 61.2 | 61.3 | 62.0 |
+| `ota_fold_ratio` | Fold source over the whole tail current | at least 1.2 | extracted | **0.79** | **0.86** | **0.73** |
+| `ota_step_cascode_current` | Lowest cascode current in the OTA steps | at least 1 uA | extracted | **-0.58** | **-1.42** | 1.19 |
+| `ota_step_error_ota1` | OTA1's settled step error | at most 0.053 % | extracted | 0.034 | **0.185** | 0.024 |
+| `ota_step_error_ota2` | OTA2's settled step error | at most 0.027 % | extracted | 0.016 | **0.412** | 0.006 |
+| `bias_startup` | Bias settling, worst of pd release and supply ramp | at most 250 ns | extracted | 64.8 | 85.8 | 58.3 |
+| `sndr` | Model SNDR, full-scale sine near Nyquist | at least 52 dB | model | | 53.81 | |
+| `sndr_stretch` | The same against the stretch row | at least 56 dB | model | | 53.81, missed | |
 | `phase_gap` | Smallest phase gap | at least 1.5 ns | schematic | 1.99 | 2.61 | 1.60 |
 | `phase_gap_max` | Largest phase gap | at most 3 ns | schematic | 2.16 | 2.82 | 1.72 |
 | `comparator_decision` | Comparator decision at 5 mV | at most 3 ns | schematic | 0.61 | 0.94 | 0.46 |
@@ -77,33 +82,45 @@ maximum, and the model's linearity and noise.
 | `logic_failures`, `logic_checked`, `logic_reset` | Logic bench and reset test | 0, at least 1024, 0 | RTL | 0, 1665, 0 | | |
 | `flow_violations`, `flow_setup_slack`, `flow_hold_slack` | Routed controller, slow and fast corners, 5 % derate | 0, at least 0 ns, at least 0 ns | routed layout | 0, 0.660, 0.142 | | |
 
-The burst codes were 1, 511, 640 and 1022 at every corner, for ideal codes of
-0.78, 511.50, 640.01 and 1022.22, and the model gave the same codes from each
-corner's block parameters. The wake-up code at +360 mV was 972 (ideal 972.30) at
-every corner. The crossings of the corners are in `doc/crossings.md`. The gain
-error at ff transistors with wcs passives, 1.14 V and 85 C, once 0.752 %, is
-0.012 % since the gain boosters draw twice the current
-(`doc/notes/ota-booster-current.md`).
+The burst codes were 1, 511, 640 and 1022 at typical and fast_hot and 0, 511,
+640 and 1022 at slow_cold, for ideal codes of 0.78, 511.50, 640.01 and
+1022.22. The model gave the same codes at typical and fast_hot, and 0, 511,
+639 and 1023 at slow_cold. The wake-up code at +360 mV was 972 (ideal 972.30)
+at every corner. The crossings of the corners are in `doc/crossings.md`, and
+the budget of the gain error term by term in `doc/gain-budget.md`.
+
+Each OTA's fold sources carry less than its tail current, so a cascode cuts
+off while the OTA slews in a large step. Three attempts to raise the ratio
+within the OTA's power cost the settling at slow_cold
+(`doc/notes/ota-fold-ratio.md`), and at slow_cold OTA2 overshoots in a 0.4 V
+step (`doc/notes/ota-step-slow-cold.md`). The model takes that change of gain
+with the residue size, which puts its SNDR at 53.81 dB where it gave 60.32 dB
+before. The chained gain cases miss 0.25 % through charge terms of up to
+0.45 mV that act as offsets after phase S, whose cause is not found
+(`doc/notes/gain-chained-charge-terms.md`), so the `gain` rows still judge the
+tracked level pair. Every row that is not met stands in `signoff/pending`
+with its best figure.
 
 ### References
 
 Each bench drives vrefp, vrefn and vcm from 0.8 V, 0.4 V and 0.6 V through
 50 ohm, and the macro assumes a reference source of that impedance or lower.
-While converting, the macro draws a mean of 2.43 uA from vrefp and returns
-2.36 uA into vrefn at typical (`i_refp_ua` and `i_refn_ua` of `convert` in the
+While converting, the macro draws a mean of 2.55 uA from vrefp and returns
+2.45 uA into vrefn at typical (`i_refp_ua` and `i_refn_ua` of `convert` in the
 same CI run, extracted OTA and array): about
 2 uA of DC current in the sub-ADC's threshold ladder, the rest the DAC's
 charge. Through 50 ohm that moves each reference by about 0.12 mV, so the span
 vrefp - vrefn shrinks by about 0.24 mV, 0.06 % of full scale. In power-down
 the ladder is off. The residue stage holds about 1 pF of MIM capacitance from
 each of vrefp, vrefn and vcm to vss, which takes the DAC's charge at the stage,
-and every bench drives the bare pins (`doc/notes/gain-reference-pin.md`).
+and every bench drives the bare pins (`doc/notes/gain-reference-pin.md`). A burst
+with 2 nH in series with each 50 ohm source gave the same codes as without.
 
 ### Layout
 
 | Cell | Area | Size | DRC | LVS | Plot |
 |---|---|---|---|---|---|
-| `ota` | 15,628 um2 | 82.8 um x 188.8 um | 0 errors | match | `doc/ota-layout.png` |
+| `ota` | 12,970 um2 | 64.2 um x 202.0 um | 0 errors | match | `doc/ota-layout.png` |
 | `caparray` | 21,810 um2 | 186.0 um x 117.3 um | 0 errors | match | `doc/caparray-layout.png` |
 
 The areas, DRC and LVS are those of `signoff run signoff/ota.toml` and
