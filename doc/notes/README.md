@@ -18,6 +18,13 @@ current. The note `model-noise-operating-point` gives figures from
 `model-subadc-offset-range` from `model/subadc.sp` and the `subadc` bench on the
 schematic sub-ADC, both from runs of the `model` bench on five mismatch samples
 at commit 84d13ce and its successors. The notes
+`ota-fold-ratio`, `ota-booster-loop-margin`, `ota-booster-mirror-offset`,
+`ota-bench-operating-point-boosters` and `ota-step-slow-cold` come from the
+OTA's rework for its booster loops and fold sources and label each figure as
+extracted or schematic. The notes `gain-chain-strobe-timestep`,
+`gain-read-before-edge` and `gain-chained-charge-terms` come from the chained
+gain deck, and `bias-startup-fault-escape` from a CI run and a fault copy,
+all on the extracted OTA and array. The notes
 `model-parameter-parser` and `logic-ramp-margin` come from Icarus runs of the
 model and the logic bench and give no circuit figure. Every figure in the other notes comes from schematics
 (the sub-ADC and phase generator benches hold no drawn block,
