@@ -11,10 +11,11 @@ took 302 ns to settle after the supply ramp at slow_cold, and the row
 In the `.ci/run` of commit eeb56fe on a clean clone (extracted OTA and array),
 the fault run settled in 233.6 ns at slow_cold against 111.2 ns without the
 fault, so no item of `bias_startup` went from pass to fail and the fault
-check failed. The reworked OTAs take their booster mirror cascode line from
-vbp through a 2/0.3 um PMOS into a diode, and the bias now leaves its zero
-state faster without the kick. The bias still needs its start-up to settle in
-111 ns, but the row's margin no longer shows the slip.
+check failed. Why the bias now leaves its zero state sooner without the kick
+was not analysed. The reworked OTAs load vbp with a new branch (xbcp,
+2/0.3 um, feeding the diode of the booster mirrors' cascode line), which is
+one candidate. The bias still needs its start-up to settle in 111 ns, but the
+row's margin no longer shows the slip.
 
 ## Fix
 
