@@ -6,6 +6,20 @@ merged (`scripts/merge_fingers.tcl`); the other blocks are schematics.
 
 ## Whole CI
 
+The `.ci/run` of commit eeb56fe on a clean clone, with an empty HOME, on this
+machine's 8 cores, took 38 min 30 s of wall time and 170 min 6 s of user CPU
+plus 53 s of system CPU, 171.0 CPU-minutes in all (`/usr/bin/time` around
+`make test`). For its first 25 minutes the machine also ran two other bursts
+and the plot runs. 142 tests passed and one failed: `caparray.toml` and
+`ota.toml` ended in SIGNOFF PASS, and `leabit.toml` in SIGNOFF FAIL because
+the planted fault `bias_startup_pullup_polarity` escaped
+(`doc/notes/bias-startup-fault-escape.md`). That is 21 CPU-minutes over the
+budget of 150, and the row `ci-cpu-time` of `signoff/pending` keeps it. The
+three bursts took 1615 s, 1708 s and 1666 s of ngspice analysis time at
+typical, slow_cold and fast_hot, which with the model's block runs of each is
+about 30 % of the whole. The paragraphs below describe the earlier runs.
+
+
 The `.ci/run` of commit 8410897 on a clean clone, with an empty HOME, on this
 machine's 8 cores with no other run sharing them, took 33 min 56 s of wall time
 and 155 min 23 s of user CPU plus 47 s of system CPU, 156.2 CPU-minutes in all
