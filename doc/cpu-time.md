@@ -6,6 +6,14 @@ merged (`scripts/merge_fingers.tcl`); the other blocks are schematics.
 
 ## Whole CI
 
+The `.ci/run` of commit 28dd056 on a clean clone, with an empty HOME, took
+38 min 29 s of wall time and 164 min 17 s of user CPU plus 51 s of system CPU,
+165.1 CPU-minutes in all, with another sign-off run of the faults sharing the
+machine for its first 26 minutes. 143 tests passed and none failed:
+`caparray.toml` and `ota.toml` ended in SIGNOFF PASS and `leabit.toml` in
+SIGNOFF OPEN, every open item standing in `signoff/pending`. That is 15
+CPU-minutes over the budget of 150, and the row `ci-cpu-time` keeps it.
+
 The `.ci/run` of commit eeb56fe on a clean clone, with an empty HOME, on this
 machine's 8 cores, took 38 min 30 s of wall time and 170 min 6 s of user CPU
 plus 53 s of system CPU, 171.0 CPU-minutes in all (`/usr/bin/time` around
