@@ -27,12 +27,13 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)
 	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 
-# Extracted OTA with its fingers merged for the macro benches
+# Extracted leaves with their fingers merged for the macro benches
+# Each drawn leaf is extracted by its own configuration.
 extract: build/extracted/ota.merged.spice
 
-build/extracted/ota.merged.spice: build/layout/ota.gds scripts/merge_fingers.tcl
-	signoff extract signoff/ota.toml ota
-	tclsh scripts/merge_fingers.tcl build/extracted/ota.spice $@
+build/extracted/%.merged.spice: build/layout/%.gds scripts/merge_fingers.tcl
+	signoff extract signoff/$*.toml $*
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
 # Plots for the datasheet
 # Each plot names the commit of its run, with -dirty for uncommitted changes.
