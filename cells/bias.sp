@@ -1,5 +1,5 @@
 * Bias with a mixed reference
-.subckt bias vdd vss pd vbn vbnc vbp vbpc vcmfb
+.subckt bias vdd vss pd vbn vbnc vbp vbpc vcmfb vbsa
 
 * Set the constant-gm current
 xq1 nb nb vss vss sg13_lv_nmos w=10u l=1u ng=2 $ 23 uA at typical
@@ -79,6 +79,13 @@ xnpck pcg vbp npc1 vss sg13_lv_nmos w=5u l=0.3u ng=1 $ cascode holds the mirror 
 xpca vbpc pcg vdd vdd sg13_lv_pmos w=4u l=0.3u ng=1 $ L of the fold sources
 xpcb pcg pcg vbpc vdd sg13_lv_pmos w=340u l=2u ng=68 $ long, so the fold margin stays within 7 mV to 23 mV from -40 C to 85 C
 
+* Drive the sub-ADC tails
+* The preamplifier loads are rppd, so a current from the VGS over R line keeps
+* their drop level across the corners, as the resistor of the sub-ADC's own
+* tail bias did.
+xsap vbsa pv vdd vdd sg13_lv_pmos w=3.5u l=0.3u ng=1 $ 5 uA, 0.7 of xv3
+xsan vbsa vbsa vss vss sg13_lv_nmos w=4u l=2u ng=1 $ half of each preamplifier tail
+
 * Invert pd
 xpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -90,6 +97,7 @@ xzn6 vd pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xzn2 vbn pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xzn3 vcmfb pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xzn4 vbnc pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xzn7 vbsa pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xzp1 pg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xzp2 vbp pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xzp4 pv pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

@@ -2,7 +2,7 @@
 .subckt leabit vdd vss vinp vinn vrefp vrefn vcm clk pd trk s a h cmp_en dacp dacn init initb dh dl
 
 * Bias
-xbias vdd vss pd vbn vbnc vbp vbpc vcmfb bias
+xbias vdd vss pd vbn vbnc vbp vbpc vcmfb vbsa bias
 
 * Phases
 xphase vdd vss clk pd trk s a h cmp_en
@@ -16,7 +16,7 @@ xres vdd vss vinp vinn o1p o1n o2p o2n vrefp vrefn vcm vbn vbnc vbp vbpc vcmfb
 + residue
 
 * Sub-ADC
-xsub vdd vss vinp vinn o1p o1n ptrk ptrkb ph phb vrefp vrefn vcm strobe pd dh dl subadc
+xsub vdd vss vinp vinn o1p o1n ptrk ptrkb ph phb vrefp vrefn vcm strobe pd vbsa dh dl subadc
 
 * Wire loads between the blocks
 * Phase lines run about 150 um from phasegen across the switch array, bias
@@ -45,6 +45,7 @@ xw_vbnc vbnc vss cparasitic c=20f
 xw_vbp vbp vss cparasitic c=20f
 xw_vbpc vbpc vss cparasitic c=20f
 xw_vcmfb vcmfb vss cparasitic c=20f
+xw_vbsa vbsa vss cparasitic c=20f
 xw_o1p o1p vss cparasitic c=10f
 xw_o1n o1n vss cparasitic c=10f
 .ends leabit

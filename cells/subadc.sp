@@ -1,5 +1,5 @@
 * Leabit sub-ADC
-.subckt subadc vdd vss vinp vinn o1p o1n ptrk ptrkb ph phb vrefp vrefn vcm strobe pd dh dl
+.subckt subadc vdd vss vinp vinn o1p o1n ptrk ptrkb ph phb vrefp vrefn vcm strobe pd vb dh dl
 * vcm is not connected inside, because the ladder sets its own common mode.
 
 * Gates
@@ -45,14 +45,6 @@ xtail_r cr vb ts vss sg13_lv_nmos w=8u l=2u ng=2 $ matches the signal tail
 xoff ts pdb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ 5 mV drop, leaks far less than the long tails at fast_hot
 .ends sa_pre
 
-* Tail bias, off in power-down
-.subckt sa_bias vb pd vdd vss
-xon top pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ switch only, 1 % of the resistor
-xres top vb vss rppd w=0.5u l=300u $ 160 kohm, 5 uA at typical
-xdiode vb vb vss vss sg13_lv_nmos w=4u l=2u ng=1 $ half of each tail
-xclamp vb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds every tail off in power-down
-.ends sa_bias
-
 * StrongARM latch with SR hold
 * The output goes high when ip is above in. Inverters sit between the latch
 * nodes and the SR latch, because a gate load that depends on the held state
@@ -89,9 +81,6 @@ xmux_vp vinp sp ptrk ptrkb vdd vss sa_tg
 xmux_vn vinn sn ptrk ptrkb vdd vss sa_tg
 xmux_op o1p sp ph phb vdd vss sa_tg
 xmux_on o1n sn ph phb vdd vss sa_tg
-
-* Tail bias
-xbias vb pd vdd vss sa_bias
 
 * Threshold ladder, 3 2 3 units between the references
 xlad_top vrefp pd l0 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ 0.7 kohm, below 0.5 % of the ladder

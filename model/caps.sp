@@ -72,7 +72,7 @@ xbuf_pd pd l_pd dvdd 0 sg13g2_buf_4
 * The OTA outputs and the summing nodes are held at vcm by sources, so each
 * summing node sees its own capacitors, the array's wiring, the switches and
 * the OTA input pair with every other node at AC ground.
-xbias vdd 0 pd vbn vbnc vbp vbpc vcmfb bias
+xbias vdd 0 pd vbn vbnc vbp vbpc vcmfb vbsa bias
 xres vdd 0 vinp vinn o1p o1n o2p o2n vrefp vrefn vcm vbn vbnc vbp vbpc vcmfb
 + ptrk ptrkb ptrke ptrkeb pa pab pae paeb ph phb phe pheb ps psb pse pseb pr2 pr2b
 + dacp dacn init initb pd

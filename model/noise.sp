@@ -69,7 +69,7 @@ xbuf_init init l_init dvdd 0 sg13g2_buf_4
 xbuf_initb initb l_initb dvdd 0 sg13g2_buf_4
 xbuf_pd pd l_pd dvdd 0 sg13g2_buf_4
 * Stage with both OTAs in reset
-xbias vdd 0 pd vbn vbnc vbp vbpc vcmfb bias
+xbias vdd 0 pd vbn vbnc vbp vbpc vcmfb vbsa bias
 xres vdd 0 vinp vinn o1p o1n o2p o2n vrefp vrefn vcm vbn vbnc vbp vbpc vcmfb
 + ptrk ptrkb ptrke ptrkeb pa pab pae paeb ph phb phe pheb ps psb pse pseb pr2 pr2b
 + dacp dacn init initb pd

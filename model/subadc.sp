@@ -40,8 +40,11 @@ xbuf_phb phb phb_src dvdd 0 sg13g2_buf_4
 xbuf_strobe strobe strobe_src dvdd 0 sg13g2_buf_4
 xbuf_pd pd pd_src dvdd 0 sg13g2_buf_4
 
+* Tail current from the bias block
+xbias vdd 0 pd vbn vbnc vbp vbpc vcmfb vbsa bias
+
 * Sub-ADC
-xdut vdd 0 vinp vinn o1p o1n ptrk ptrkb ph phb vrefp vrefn vcm strobe pd dh dl subadc
+xdut vdd 0 vinp vinn o1p o1n ptrk ptrkb ph phb vrefp vrefn vcm strobe pd vbsa dh dl subadc
 
 * Controller input cells and wires
 xload_dh dh_load dh dvdd 0 sg13g2_buf_1

@@ -32,7 +32,7 @@ xbuf_cf cf 0 dvdd 0 sg13g2_buf_4
 xbuf_cfb cfb hi_src dvdd 0 sg13g2_buf_4
 
 * Bias and its lines to the OTAs
-xbias vddb 0 pd vbn vbnc vbp vbpc vcmfb bias
+xbias vddb 0 pd vbn vbnc vbp vbpc vcmfb vbsa bias
 xw_vbn vbn 0 cparasitic c=50f
 xw_vbnc vbnc 0 cparasitic c=50f
 xw_vbp vbp 0 cparasitic c=50f

@@ -83,7 +83,7 @@ xbuf_dacn dacn dac_l dvdd 0 sg13g2_buf_4
 xbuf_pd pd pd_l dvdd 0 sg13g2_buf_4
 
 * Build the stage under test
-xbias vdd 0 pd vbn vbnc vbp vbpc vcmfb bias
+xbias vdd 0 pd vbn vbnc vbp vbpc vcmfb vbsa bias
 xphase vdd 0 clk pd trk s a h cmp_en
 + ptrk ptrkb ptrke ptrkeb pa pab pae paeb ph phb phe pheb ps psb pse pseb pr2 pr2b strobe
 + phasegen

@@ -29,7 +29,7 @@ xbuf_cf2 cf2 lo dvdd 0 sg13g2_buf_4
 xbuf_cf2b cf2b hi dvdd 0 sg13g2_buf_4
 
 * Bias shared by both OTAs
-xbias vdd 0 pd vbn vbnc vbp vbpc vcmfb bias
+xbias vdd 0 pd vbn vbnc vbp vbpc vcmfb vbsa bias
 
 * OTA1 and OTA2
 xota1 vdd1 0 g1p g1n o1p o1n vcm vbn vbnc vbp vbpc vcmfb cf1 cf1b cf2 cf2b init initb pd ota

@@ -94,7 +94,7 @@ xbuf_pd pd pd_l dvdd 0 sg13g2_buf_4
 * Bias and OTAs
 * Each OTA charges its refresh capacitors while active and shares them in
 * reset, as both do in the stage.
-xbias vdd 0 pd vbn vbnc vbp vbpc vcmfb bias
+xbias vdd 0 pd vbn vbnc vbp vbpc vcmfb vbsa bias
 xota1 vdd 0 x1p x1n o1p o1n vcm vbn vbnc vbp vbpc vcmfb act actb rst rstb init initb pd ota
 xota2 vdd 0 x2p x2n o2p o2n vcm vbn vbnc vbp vbpc vcmfb act actb rst rstb init initb pd ota
 
