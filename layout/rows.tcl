@@ -1,0 +1,596 @@
+# Row layout engine
+
+set pitch 0.6
+set gap 0.6
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via {layer x y {half 0.15}} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc round5 {v} {
+    return [expr {round($v * 200.0) / 200.0}]
+}
+
+# Read a SPICE number with its scale suffix
+proc spice_value {text} {
+    set scales {meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    set text [string tolower $text]
+    if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[kmunpf])?$} $text -> value suffix]} {
+        error "not a number: $text"
+    }
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales $suffix]}]
+    }
+    return [expr {double($value)}]
+}
+
+# Evaluate a parameter, a number or a braced expression of parameters
+proc param_value {text scope} {
+    if {[string index $text 0] ne "\{"} {
+        if {[dict exists $scope $text]} {
+            return [dict get $scope $text]
+        }
+        return [spice_value $text]
+    }
+    set body [string range $text 1 end-1]
+    regsub -all {([0-9.]+)u\M} $body {(\1e-6)} body
+    foreach name [lsort -decreasing [dict keys $scope]] {
+        regsub -all "\\m$name\\M" $body [dict get $scope $name] body
+    }
+    return [expr $body]
+}
+
+# Read the subcircuits of a schematic
+proc read_schematic {path} {
+    set handle [open $path r]
+    set lines {}
+    foreach line [split [read $handle] "\n"] {
+        regsub {\$.*$} $line {} line
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $handle
+
+    set subckts [dict create]
+    set stack {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        switch -nocase -- [lindex $words 0] {
+            .subckt {
+                set ports {}
+                set defaults [dict create]
+                foreach word [lrange $words 2 end] {
+                    if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
+                        dict set defaults [string tolower $key] [spice_value $value]
+                    } else {
+                        lappend ports $word
+                    }
+                }
+                lappend stack [list [lindex $words 1] $ports $defaults {}]
+            }
+            .ends {
+                lassign [lindex $stack end] name ports defaults body
+                set stack [lrange $stack 0 end-1]
+                dict set subckts $name [list $ports $defaults $body]
+            }
+            default {
+                if {[llength $stack] == 0} {
+                    error "$path: a line outside every subcircuit: $line"
+                }
+                set top [lindex $stack end]
+                lset top 3 [concat [lindex $top 3] [list $words]]
+                lset stack end $top
+            }
+        }
+    }
+    return $subckts
+}
+
+# Flatten one subcircuit into its kit devices
+# Each device is named by its instance path joined with dots, and each inner
+# net by its path too. A MOS gives {type finger-width l fingers drain gate
+# source}, a resistor {r w l 1 a {} b} and a capacitor {c w l 1 top {} bottom}.
+proc flatten {subckts name {prefix ""} {nets {}} {scope {}}} {
+    lassign [dict get $subckts $name] ports defaults body
+    set params [dict merge $defaults $scope]
+    set found {}
+    foreach words $body {
+        set instance $prefix[lindex $words 0]
+        set nodes {}
+        set values [dict create]
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
+                dict set values [string tolower $key] [param_value $value $params]
+            } else {
+                lappend nodes $word
+            }
+        }
+        set model [lindex $nodes end]
+        set nodes [lrange $nodes 0 end-1]
+        set mapped {}
+        foreach node $nodes {
+            if {[dict exists $nets $node]} {
+                lappend mapped [dict get $nets $node]
+            } elseif {$prefix eq ""} {
+                lappend mapped $node
+            } else {
+                lappend mapped [string range $prefix 0 end-1]_$node
+            }
+        }
+        switch -- $model {
+            sg13_lv_nmos - sg13_lv_pmos {
+                lassign $mapped drain gate source
+                set fingers [expr {[dict exists $values ng] ? round([dict get $values ng]) : 1}]
+                set width [round5 [expr {[dict get $values w] * 1e6 / $fingers}]]
+                set length [round5 [expr {[dict get $values l] * 1e6}]]
+                set type [expr {$model eq "sg13_lv_nmos" ? "n" : "p"}]
+                lappend found $instance [list $type $width $length $fingers $drain $gate $source]
+            }
+            rppd {
+                lassign $mapped a b
+                set width [round5 [expr {[dict get $values w] * 1e6}]]
+                set length [round5 [expr {[dict get $values l] * 1e6}]]
+                lappend found $instance [list r $width $length 1 $a {} $b]
+            }
+            cap_cmim {
+                lassign $mapped top bottom
+                set width [round5 [expr {[dict get $values w] * 1e6}]]
+                lappend found $instance [list c $width $width 1 $top {} $bottom]
+            }
+            default {
+                if {![dict exists $subckts $model]} {
+                    error "$instance: no subcircuit $model"
+                }
+                set inner [lindex [dict get $subckts $model] 0]
+                if {[llength $inner] != [llength $mapped]} {
+                    error "$instance: [llength $mapped] nodes for the [llength $inner] ports of $model"
+                }
+                set map [dict create]
+                foreach port $inner node $mapped {
+                    dict set map $port $node
+                }
+                lappend found {*}[flatten $subckts $model ${instance}. $map $values]
+            }
+        }
+    }
+    return $found
+}
+
+# Generate each device cell once
+# A finger under 0.5 um leaves too little room between the gate pad and the
+# source via inside the kit's ring, so such a device gets its own ring, drawn
+# 0.25 um further out at the top and bottom.
+set narrow 0.5
+set ring_extra 0.25
+
+proc device_cell {type w l nf} {
+    global cells narrow
+    set key "$type $w $l $nf"
+    if {![info exists cells($key)]} {
+        if {$type eq "r"} {
+            set cells($key) [magic::gencell_makecell sg13g2::rppd w $w l $l m 1 nx 1 \
+                bar 0 guard 1 doports 0]
+        } else {
+            set generator [expr {$type eq "n" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
+            set guard [expr {$w < $narrow ? 0 : 1}]
+            set cells($key) [magic::gencell_makecell $generator w $w l $l nf $nf m 1 \
+                guard $guard conn_gates 1 gate_ring 0 viagate 0 viasrc 0 viadrn 100 \
+                topc 1 botc 1 full_metal 1 doports 0]
+        }
+        if {$cells($key) eq ""} {
+            error "the generator drew no $key device"
+        }
+    }
+    return $cells($key)
+}
+
+# Half sizes of a device to the centre of its ring
+proc device_extent {type w l nf} {
+    global narrow ring_extra
+    if {$type eq "r"} {
+        return [list [expr {$w / 2.0 + 0.56}] [expr {$l / 2.0 + 0.99}]]
+    }
+    set p [expr {$l + 0.38}]
+    set hx [expr {$nf * $p / 2.0 + 0.51}]
+    set hy [expr {$w / 2.0 + 0.59}]
+    if {$w < $narrow} {
+        set hy [expr {$hy + $ring_extra}]
+    }
+    return [list $hx $hy]
+}
+
+# Draw a guard ring on its centre line
+proc guard_ring {type xc yc hx hy} {
+    set diff [expr {$type eq "n" ? "psubdiff" : "nsubdiff"}]
+    set cont [expr {$type eq "n" ? "psubdiffcont" : "nsubdiffcont"}]
+    if {$type eq "p"} {
+        rect nwell [expr {$xc - $hx - 0.46}] [expr {$yc - $hy - 0.46}] \
+            [expr {$xc + $hx + 0.46}] [expr {$yc + $hy + 0.46}]
+    }
+    foreach {h v} {0 1 0 -1} {
+        set y [expr {$yc + $v * $hy}]
+        rect $diff [expr {$xc - $hx - 0.15}] [expr {$y - 0.15}] [expr {$xc + $hx + 0.15}] [expr {$y + 0.15}]
+        rect $cont [expr {$xc - $hx + 0.31}] [expr {$y - 0.08}] [expr {$xc + $hx - 0.31}] [expr {$y + 0.08}]
+        rect metal1 [expr {$xc - $hx - 0.08}] [expr {$y - 0.08}] [expr {$xc + $hx + 0.08}] [expr {$y + 0.08}]
+    }
+    foreach h {1 -1} {
+        set x [expr {$xc + $h * $hx}]
+        rect $diff [expr {$x - 0.15}] [expr {$yc - $hy - 0.15}] [expr {$x + 0.15}] [expr {$yc + $hy + 0.15}]
+        rect $cont [expr {$x - 0.08}] [expr {$yc - $hy + 0.31}] [expr {$x + 0.08}] [expr {$yc + $hy - 0.31}]
+        rect metal1 [expr {$x - 0.08}] [expr {$yc - $hy - 0.08}] [expr {$x + 0.08}] [expr {$yc + $hy + 0.08}]
+    }
+}
+
+# List the nets of the channels above and below a row
+proc row_nets {row} {
+    global device
+    set top {}
+    set bottom {}
+    foreach item $row {
+        set name [item_device $item]
+        lassign $device($name) type w l nf drain gate source
+        set rail [expr {$type eq "p" ? "vdd" : "vss"}]
+        foreach net [list $drain $gate] {
+            if {$net ne "" && [lsearch -exact $top $net] < 0} {lappend top $net}
+        }
+        foreach net [list $source $rail] {
+            if {[lsearch -exact $bottom $net] < 0} {lappend bottom $net}
+        }
+    }
+    return [list [lsort $top] [lsort $bottom]]
+}
+
+# Split devices are listed as name#part
+proc item_device {item} {
+    return [lindex [split $item #] 0]
+}
+
+proc track {row side net} {
+    global tracks
+    return [dict get $tracks "$row.$side.$net"]
+}
+
+proc reach_track {key x} {
+    global reach
+    if {![dict exists $reach $key]} {
+        dict set reach $key [list $x $x]
+    } else {
+        lassign [dict get $reach $key] xmin xmax
+        if {$x < $xmin} {set xmin $x}
+        if {$x > $xmax} {set xmax $x}
+        dict set reach $key [list $xmin $xmax]
+    }
+}
+
+# Draw a whole cell from the globals device, rows, capacitors and ports
+proc draw_rows {top} {
+    global device rows capacitors ports pitch gap tracks reach narrow ring_extra
+    set tracks [dict create]
+    set reach [dict create]
+
+    # Size each row
+    set rowinfo {}
+    set widest 0.0
+    set index 0
+    foreach row $rows {
+        set height 0.0
+        set width 0.0
+        foreach item $row {
+            lassign $device([item_device $item]) type w l nf
+            lassign [device_extent $type $w $l $nf] hx hy
+            set width [expr {$width + 2 * $hx + $gap}]
+            if {$hy > $height} {set height $hy}
+        }
+        lappend rowinfo [list $index $height $width]
+        if {$width > $widest} {set widest $width}
+        incr index
+    }
+
+    # Place the rows with their channel tracks
+    puts "$top: placing [llength $rows] rows of devices"
+    set placed {}
+    set y 0.0
+    set index 0
+    foreach row $rows {
+        lassign [lindex $rowinfo $index] - height width
+        lassign [row_nets $row] topnets bottomnets
+
+        # Bottom channel, then the devices, then the top channel
+        set ybottom [expr {$y + [llength $bottomnets] * $pitch + 0.6}]
+        set k 0
+        foreach net $bottomnets {
+            dict set tracks "$index.b.$net" [round5 [expr {$ybottom - 0.9 - $k * $pitch}]]
+            incr k
+        }
+        set ycentre [round5 [expr {$ybottom + $height + 0.5}]]
+        set ytop [expr {$ycentre + $height + 0.5}]
+        set k 0
+        foreach net $topnets {
+            dict set tracks "$index.t.$net" [round5 [expr {$ytop + 0.9 + $k * $pitch}]]
+            incr k
+        }
+
+        # Centre the row on the widest one
+        set x [round5 [expr {($widest - $width) / 2.0}]]
+        foreach item $row {
+            set name [item_device $item]
+            lassign $device($name) type w l nf drain gate source
+            lassign [device_extent $type $w $l $nf] hx hy
+            set xc [round5 [expr {$x + $hx}]]
+            set cell [device_cell $type $w $l $nf]
+            box values ${xc}um ${ycentre}um ${xc}um ${ycentre}um
+            getcell $cell child 0 0
+            if {$type eq "r"} {
+                set ::has_resistors 1
+            } elseif {$w < $narrow} {
+                guard_ring $type $xc $ycentre $hx $hy
+            }
+            lappend placed [list $index $item $type $w $l $nf $xc $ycentre $drain $gate $source]
+            set x [expr {$x + 2 * $hx + $gap}]
+        }
+        set y [expr {$ytop + 0.9 + [llength $topnets] * $pitch + 1.5}]
+        incr index
+    }
+    set ytopmost $y
+
+    # Wire each device to its tracks
+    # Drains and the gate leave upwards on M2 to the M3 tracks above the row, and
+    # sources and the ring tap leave downwards to the tracks below. A resistor's
+    # first terminal leaves upwards and its second downwards.
+    puts "$top: wiring [llength $placed] device instances"
+    foreach entry $placed {
+        lassign $entry row item type w l nf xc yc drain gate source
+        lassign [device_extent $type $w $l $nf] hx hy
+        set rail [expr {$type eq "p" ? "vdd" : "vss"}]
+
+        if {$type eq "r"} {
+            # Resistor heads on M2
+            set yhead [expr {$l / 2.0 + 0.24}]
+            set yt [track $row t $drain]
+            rect metal2 [expr {$xc - 0.1}] [expr {$yc + $yhead}] [expr {$xc + 0.1}] $yt
+            via via2 $xc $yt
+            reach_track "$row.t.$drain" $xc
+            set yb [track $row b $source]
+            rect metal2 [expr {$xc - 0.1}] $yb [expr {$xc + 0.1}] [expr {$yc - $yhead}]
+            via via2 $xc $yb
+            reach_track "$row.b.$source" $xc
+        } else {
+            set p [expr {$l + 0.38}]
+
+            # Drains up on M2
+            for {set k 0} {$k <= $nf} {incr k 2} {
+                set xs [round5 [expr {$xc + ($k - $nf / 2.0) * $p}]]
+                set yt [track $row t $drain]
+                rect metal2 [expr {$xs - 0.1}] [expr {$yc + $w / 2.0 - 0.1}] [expr {$xs + 0.1}] $yt
+                via via2 $xs $yt
+                reach_track "$row.t.$drain" $xs
+            }
+
+            # Gate from the bar at one source strip
+            # On a narrow finger the pad is raised above the bar on a Metal1 tab.
+            set kg [expr {$nf / 2 - (($nf / 2) % 2 == 0 ? 1 : 0)}]
+            if {$kg < 1} {set kg 1}
+            set xg [round5 [expr {$xc + ($kg - $nf / 2.0) * $p}]]
+            set yg [round5 [expr {$yc + $w / 2.0 + 0.22}]]
+            if {$w < $narrow} {
+                set ybar [round5 [expr {$yc + $w / 2.0 + 0.14}]]
+                set yg [round5 [expr {$yg + 0.2}]]
+                rect metal1 [expr {$xg - 0.15}] $ybar [expr {$xg + 0.15}] [expr {$yg + 0.105}]
+            } else {
+                rect metal1 [expr {$xg - 0.15}] [expr {$yg - 0.105}] [expr {$xg + 0.15}] [expr {$yg + 0.105}]
+            }
+            via via1 $xg $yg 0.1
+            set yt [track $row t $gate]
+            rect metal2 [expr {$xg - 0.15}] [expr {$yg - 0.1}] [expr {$xg + 0.15}] [expr {$yg + 0.1}]
+            rect metal2 [expr {$xg - 0.1}] $yg [expr {$xg + 0.1}] $yt
+            via via2 $xg $yt
+            reach_track "$row.t.$gate" $xg
+
+            # Sources down on M2
+            # A narrow strip takes its via at the middle on a Metal1 tab.
+            for {set k 1} {$k <= $nf} {incr k 2} {
+                set xs [round5 [expr {$xc + ($k - $nf / 2.0) * $p}]]
+                if {$w < $narrow} {
+                    set ys $yc
+                    rect metal1 [expr {$xs - 0.145}] [expr {$ys - 0.105}] [expr {$xs + 0.145}] [expr {$ys + 0.105}]
+                } else {
+                    set ys [round5 [expr {$yc - $w / 2.0 + 0.24}]]
+                }
+                via via1 $xs $ys 0.1
+                rect metal2 [expr {$xs - 0.15}] [expr {$ys - 0.1}] [expr {$xs + 0.15}] [expr {$ys + 0.1}]
+                set yb [track $row b $source]
+                rect metal2 [expr {$xs - 0.1}] $yb [expr {$xs + 0.1}] $ys
+                via via2 $xs $yb
+                reach_track "$row.b.$source" $xs
+            }
+        }
+
+        # Tap the ring at its lower left corner
+        set xr [round5 [expr {$xc - $hx}]]
+        set yr [round5 [expr {$yc - $hy}]]
+        rect metal1 [expr {$xr - 0.15}] [expr {$yr - 0.15}] [expr {$xr + 0.15}] [expr {$yr + 0.15}]
+        via via1 $xr $yr 0.1
+        set yb [track $row b $rail]
+        rect metal2 [expr {$xr - 0.1}] $yb [expr {$xr + 0.1}] [expr {$yr + 0.15}]
+        via via2 $xr $yb
+        reach_track "$row.b.$rail" $xr
+    }
+
+    # Place the capacitors in a row above the devices
+    set stubs {}
+    set ymax $ytopmost
+    if {[llength $capacitors] > 0} {
+        puts "$top: placing the capacitors"
+        set capnets {}
+        foreach {name size cap_top bottom} $capacitors {
+            foreach net [list $cap_top $bottom] {
+                if {[lsearch -exact $capnets $net] < 0} {lappend capnets $net}
+            }
+        }
+        set capnets [lsort $capnets]
+        set caprow [llength $rows]
+        set ycap [expr {$ytopmost + [llength $capnets] * $pitch + 0.6}]
+        set k 0
+        foreach net $capnets {
+            dict set tracks "$caprow.b.$net" [round5 [expr {$ycap - 0.9 - $k * $pitch}]]
+            incr k
+        }
+        set capwidth 0.0
+        set tallest 0.0
+        foreach {name size cap_top bottom} $capacitors {
+            set capwidth [expr {$capwidth + $size + 1.2 + 3.0}]
+            if {$size > $tallest} {set tallest $size}
+        }
+        set x [round5 [expr {($widest - $capwidth + 3.0) / 2.0}]]
+        foreach {name size cap_top bottom} $capacitors {
+            set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size guard 0 doports 0]
+            if {[cellname list property $cell FIXED_BBOX] eq ""} {
+                error "the generator drew no $name capacitor"
+            }
+            set half [expr {$size / 2.0 + 0.6}]
+            set xc [round5 [expr {$x + $half}]]
+            set yc [round5 [expr {$ycap + 2.5 + $half}]]
+            box values ${xc}um ${yc}um ${xc}um ${yc}um
+            getcell $cell child 0 0
+
+            # Bring the top plate down on TopMetal1 to a TopVia1 pad
+            set ypad [round5 [expr {$yc - $half - 1.3}]]
+            rect metal6 [expr {$xc - 0.9}] [expr {$ypad - 0.82}] [expr {$xc + 0.9}] $yc
+            via via5 $xc $ypad 0.31
+            via metal5 $xc $ypad 0.5
+            via via4 $xc $ypad
+            set yt [track $caprow b $cap_top]
+            rect metal4 [expr {$xc - 0.15}] $yt [expr {$xc + 0.15}] $ypad
+            via via3 $xc $yt
+            reach_track "$caprow.b.$cap_top" $xc
+
+            # Tab the bottom plate out on Metal5
+            set xb [round5 [expr {$xc + $half - 0.6}]]
+            rect metal5 [expr {$xb - 0.3}] [expr {$ypad - 0.3}] [expr {$xb + 0.3}] [expr {$yc - $half + 0.1}]
+            via via4 $xb $ypad
+            set yb [track $caprow b $bottom]
+            rect metal4 [expr {$xb - 0.15}] $yb [expr {$xb + 0.15}] $ypad
+            via via3 $xb $yb
+            reach_track "$caprow.b.$bottom" $xb
+            lappend stubs [list $xc $yt $ypad] [list $xb $yb $ypad]
+            set x [expr {$x + 2 * $half + 3.0}]
+        }
+        set ymax [expr {$ycap + 2.5 + $tallest + 1.2 + 1.0}]
+    }
+
+    # Give every net that leaves a row, and every port, an M4 trunk
+    # Each trunk runs near the middle of its terminals. A trunk slot is shared
+    # by trunks whose spans are 1 um apart, which keeps the cell narrow.
+    set rownets [dict create]
+    dict for {key span} $reach {
+        lassign [split $key .] row side
+        set net [join [lrange [split $key .] 2 end] .]
+        dict lappend rownets $net $key
+    }
+    set wanted {}
+    dict for {net keys} $rownets {
+        if {[llength $keys] > 1 || [lsearch -exact $ports $net] >= 0} {
+            set sum 0.0
+            set ylow 1e9
+            set yhigh -1e9
+            foreach key $keys {
+                lassign [dict get $reach $key] xmin xmax
+                set sum [expr {$sum + ($xmin + $xmax) / 2.0}]
+                set yt [dict get $tracks $key]
+                if {$yt < $ylow} {set ylow $yt}
+                if {$yt > $yhigh} {set yhigh $yt}
+            }
+            lappend wanted [list $net [expr {$sum / [llength $keys]}] $ylow [expr {$yhigh + 1.0}]]
+        }
+    }
+    set taken [dict create]
+    foreach stub $stubs {
+        lassign $stub x ylow yhigh
+        foreach slot [list [expr {int(floor($x / $pitch))}] [expr {int(ceil($x / $pitch))}]] {
+            dict lappend taken $slot [list $ylow $yhigh]
+        }
+    }
+    set trunkx [dict create]
+    set trunky [dict create]
+    foreach item [lsort -real -index 1 $wanted] {
+        lassign $item net x ylow yhigh
+        set slot [expr {round($x / $pitch)}]
+        for {set step 0} {1} {incr step} {
+            set try [expr {$step % 2 ? $slot + ($step + 1) / 2 : $slot - $step / 2}]
+            set free 1
+            if {[dict exists $taken $try]} {
+                foreach span [dict get $taken $try] {
+                    lassign $span low high
+                    if {$ylow < $high + 1.0 && $yhigh > $low - 1.0} {
+                        set free 0
+                        break
+                    }
+                }
+            }
+            if {$free} break
+        }
+        dict lappend taken $try [list $ylow $yhigh]
+        dict set trunkx $net [round5 [expr {$try * $pitch}]]
+        dict set trunky $net [list $ylow $yhigh]
+    }
+    set trunknets [lsort [dict keys $trunkx]]
+
+    # Draw the tracks
+    # A net that stays inside one row spans its own terminals only. A track is
+    # at least 0.6 um long for the Metal3 area rule.
+    dict for {key span} $reach {
+        set net [join [lrange [split $key .] 2 end] .]
+        lassign $span xstart xend
+        set yt [dict get $tracks $key]
+        if {[dict exists $trunkx $net]} {
+            set xt [dict get $trunkx $net]
+            if {$xt < $xstart} {set xstart $xt}
+            if {$xt > $xend} {set xend $xt}
+        }
+        if {$xend < $xstart + 0.3} {set xend [expr {$xstart + 0.3}]}
+        rect metal3 [expr {$xstart - 0.15}] [expr {$yt - 0.15}] [expr {$xend + 0.15}] [expr {$yt + 0.15}]
+    }
+
+    # Draw the trunks and label them
+    foreach net $trunknets {
+        set xt [dict get $trunkx $net]
+        lassign [dict get $trunky $net] ylow yhigh
+        foreach key [dict get $rownets $net] {
+            via via3 $xt [dict get $tracks $key]
+        }
+        rect metal4 [expr {$xt - 0.15}] [expr {$ylow - 0.15}] [expr {$xt + 0.15}] $yhigh
+        box values ${xt}um [expr {$yhigh - 0.3}]um ${xt}um [expr {$yhigh - 0.3}]um
+        label [string map {. _} $net] c metal4
+        if {[lsearch -exact $ports $net] >= 0} {
+            port make
+        }
+    }
+    foreach net $ports {
+        if {![dict exists $trunkx $net]} {
+            error "port $net has no terminal"
+        }
+    }
+    puts "$top: [llength $trunknets] trunks"
+}
+
+# Write the GDS
+# Magic leaves EXTBlock out of an rppd, so it is added to the written file.
+proc write_gds {top path} {
+    select top cell
+    puts "$top: bounding box [box values]"
+    puts "$top: writing $path"
+    gds write $path
+    if {[info exists ::has_resistors]} {
+        puts [exec $::env(PYTHON_EXE) scripts/add_extblock.py $path]
+    }
+}
