@@ -5,7 +5,8 @@ source layout/rows.tcl
 
 # Rows from the bottom up
 # Each phase has its own NMOS and PMOS rows, in signal order from the grant
-# to the drivers. The main driver of a phase and that of its complement stand
+# to the drivers, and a row above them with its delay resistors and
+# capacitors, which keeps the RC nodes short. The main driver of a phase and that of its complement stand
 # side by side at the row end, so both lines leave from the same place.
 set shared {xpdb xpdh xhead xfoot1 xfoot2 xclamph xclampl xclk xtrkb xab xhb xsb
     xrq_trk xrq_a xrq_h xrq_s xrq_pr2 xclkgb xcmpb xdclk xstb xstb1 xstb2}
@@ -42,20 +43,15 @@ set status [catch {
         return $picked
     }
     set rows {}
-    lappend rows [pick $shared n] [pick $shared p]
+    lappend rows [pick $shared n] [pick $shared p] [concat [pick $shared r] [pick $shared c]]
     foreach phase $phases {
         set prefixes [string map [list %s $phase] $order]
-        lappend rows [pick $prefixes n] [pick $prefixes p]
+        lappend rows [pick $prefixes n] [pick $prefixes p] [concat [pick $prefixes r] [pick $prefixes c]]
     }
-    lappend rows [pick [concat $shared [string map [list %s *] $order]] r]
     set capacitors {}
-    foreach name [pick [concat $shared [string map [list %s *] $order]] c] {
-        lassign $device($name) type w l nf top - bottom
-        lappend capacitors $name $w $top $bottom
-    }
 
     # Check that every device has its place
-    set count [expr {[llength [join $rows]] + [llength $capacitors] / 4}]
+    set count [llength [join $rows]]
     if {$count != [array size device]} {
         error "$count of [array size device] devices placed"
     }

@@ -198,7 +198,10 @@ proc device_cell {type w l nf} {
 proc device_extent {type w l nf} {
     global narrow ring_extra
     if {$type eq "r"} {
-        return [list [expr {$w / 2.0 + 0.56}] [expr {$l / 2.0 + 0.99}]]
+        return [list [expr {$l / 2.0 + 0.99}] [expr {$w / 2.0 + 0.56}]]
+    }
+    if {$type eq "c"} {
+        return [list [expr {$w / 2.0 + 2.1}] [expr {$w / 2.0 + 2.3}]]
     }
     set p [expr {$l + 0.38}]
     set hx [expr {$nf * $p / 2.0 + 0.51}]
@@ -240,6 +243,12 @@ proc row_nets {row} {
         set name [item_device $item]
         lassign $device($name) type w l nf drain gate source
         set rail [expr {$type eq "p" ? "vdd" : "vss"}]
+        if {$type eq "c"} {
+            foreach net [list $drain $source] {
+                if {[lsearch -exact $bottom $net] < 0} {lappend bottom $net}
+            }
+            continue
+        }
         foreach net [list $drain $gate] {
             if {$net ne "" && [lsearch -exact $top $net] < 0} {lappend top $net}
         }
@@ -327,12 +336,20 @@ proc draw_rows {top} {
             lassign $device($name) type w l nf drain gate source
             lassign [device_extent $type $w $l $nf] hx hy
             set xc [round5 [expr {$x + $hx}]]
-            set cell [device_cell $type $w $l $nf]
+            if {$type eq "c"} {
+                set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $w guard 0 doports 0]
+            } else {
+                set cell [device_cell $type $w $l $nf]
+            }
             box values ${xc}um ${ycentre}um ${xc}um ${ycentre}um
-            getcell $cell child 0 0
             if {$type eq "r"} {
+                # Lay the resistor along the row, first head to the right
+                getcell $cell 90 child 0 0
                 set ::has_resistors 1
-            } elseif {$w < $narrow} {
+            } else {
+                getcell $cell child 0 0
+            }
+            if {$type ni {r c} && $w < $narrow} {
                 guard_ring $type $xc $ycentre $hx $hy
             }
             lappend placed [list $index $item $type $w $l $nf $xc $ycentre $drain $gate $source]
@@ -348,28 +365,65 @@ proc draw_rows {top} {
     # sources and the ring tap leave downwards to the tracks below. A resistor's
     # first terminal leaves upwards and its second downwards.
     puts "$top: wiring [llength $placed] device instances"
+    set stubs {}
     foreach entry $placed {
         lassign $entry row item type w l nf xc yc drain gate source
         lassign [device_extent $type $w $l $nf] hx hy
         set rail [expr {$type eq "p" ? "vdd" : "vss"}]
 
-        if {$type eq "r"} {
-            # Resistor heads on M2
-            set yhead [expr {$l / 2.0 + 0.24}]
-            set yt [track $row t $drain]
-            rect metal2 [expr {$xc - 0.1}] [expr {$yc + $yhead}] [expr {$xc + 0.1}] $yt
-            via via2 $xc $yt
-            reach_track "$row.t.$drain" $xc
+        if {$type eq "c"} {
+            # Bring the top plate down on TopMetal1 to a TopVia1 pad
+            set half [expr {$w / 2.0 + 0.6}]
+            set ypad [round5 [expr {$yc - $half - 1.3}]]
+            rect metal6 [expr {$xc - 0.9}] [expr {$ypad - 0.82}] [expr {$xc + 0.9}] $yc
+            via via5 $xc $ypad 0.31
+            via metal5 $xc $ypad 0.5
+            via via4 $xc $ypad
+            set yt [track $row b $drain]
+            rect metal4 [expr {$xc - 0.15}] $yt [expr {$xc + 0.15}] $ypad
+            via via3 $xc $yt
+            reach_track "$row.b.$drain" $xc
+
+            # Tab the bottom plate out on Metal5
+            set xb [round5 [expr {$xc + $half - 0.6}]]
+            rect metal5 [expr {$xb - 0.3}] [expr {$ypad - 0.3}] [expr {$xb + 0.3}] [expr {$yc - $half + 0.1}]
+            via via4 $xb $ypad
             set yb [track $row b $source]
-            rect metal2 [expr {$xc - 0.1}] $yb [expr {$xc + 0.1}] [expr {$yc - $yhead}]
-            via via2 $xc $yb
-            reach_track "$row.b.$source" $xc
+            rect metal4 [expr {$xb - 0.15}] $yb [expr {$xb + 0.15}] $ypad
+            via via3 $xb $yb
+            reach_track "$row.b.$source" $xb
+            lappend stubs [list $xc $yt $ypad] [list $xb $yb $ypad]
+            continue
+        } elseif {$type eq "r"} {
+            # Resistor heads on M2, the first one up and the second one down
+            set xhead [expr {$l / 2.0 + 0.24}]
+            set xa [round5 [expr {$xc + $xhead}]]
+            set yt [track $row t $drain]
+            rect metal2 [expr {$xa - 0.1}] $yc [expr {$xa + 0.1}] $yt
+            via via2 $xa $yt
+            reach_track "$row.t.$drain" $xa
+            set xz [round5 [expr {$xc - $xhead}]]
+            set yb [track $row b $source]
+            rect metal2 [expr {$xz - 0.1}] $yb [expr {$xz + 0.1}] $yc
+            via via2 $xz $yb
+            reach_track "$row.b.$source" $xz
         } else {
             set p [expr {$l + 0.38}]
 
+            # Widen the lone bottom gate head for the Metal1 area rule
+            if {$nf == 1} {
+                set xhalf [expr {$l / 2.0 + 0.19}]
+                rect metal1 [expr {$xc - $xhalf}] [expr {$yc - $w / 2.0 - 0.33}] \
+                    [expr {$xc + $xhalf}] [expr {$yc - $w / 2.0 - 0.14}]
+            }
+
             # Drains up on M2
+            # A narrow strip gets a Metal1 tab for the area rule.
             for {set k 0} {$k <= $nf} {incr k 2} {
                 set xs [round5 [expr {$xc + ($k - $nf / 2.0) * $p}]]
+                if {$w < $narrow} {
+                    rect metal1 [expr {$xs - 0.25}] [expr {$yc - 0.11}] [expr {$xs + 0.165}] [expr {$yc + 0.11}]
+                }
                 set yt [track $row t $drain]
                 rect metal2 [expr {$xs - 0.1}] [expr {$yc + $w / 2.0 - 0.1}] [expr {$xs + 0.1}] $yt
                 via via2 $xs $yt
@@ -402,7 +456,7 @@ proc draw_rows {top} {
                 set xs [round5 [expr {$xc + ($k - $nf / 2.0) * $p}]]
                 if {$w < $narrow} {
                     set ys $yc
-                    rect metal1 [expr {$xs - 0.145}] [expr {$ys - 0.105}] [expr {$xs + 0.145}] [expr {$ys + 0.105}]
+                    rect metal1 [expr {$xs - 0.165}] [expr {$ys - 0.11}] [expr {$xs + 0.25}] [expr {$ys + 0.11}]
                 } else {
                     set ys [round5 [expr {$yc - $w / 2.0 + 0.24}]]
                 }
@@ -427,7 +481,6 @@ proc draw_rows {top} {
     }
 
     # Place the capacitors in a row above the devices
-    set stubs {}
     set ymax $ytopmost
     if {[llength $capacitors] > 0} {
         puts "$top: placing the capacitors"
