@@ -259,8 +259,12 @@ proc row_nets {row} {
     return [list [lsort $top] [lsort $bottom]]
 }
 
-# Split devices are listed as name#part
+# Split devices are listed as name#part, with their own entry or their whole one
 proc item_device {item} {
+    global device
+    if {[info exists device($item)]} {
+        return $item
+    }
     return [lindex [split $item #] 0]
 }
 
