@@ -87,7 +87,6 @@ set rows {
     {xrcm2#1 xrcm2#2 xrcm2#3}
     {xrcm2#4 xrcm2#5 xrcm2#6 xrcm2#7 xrd#3}
 }
-set capacitors {}
 set ports {vdd vss pd vbn vbnc vbp vbpc vcmfb vbsa}
 
 # Stop on the first error

@@ -6,8 +6,9 @@ source layout/rows.tcl
 # Rows from the bottom up
 # Each phase has its own NMOS and PMOS rows, in signal order from the grant
 # to the drivers, and a row above them with its delay resistors and
-# capacitors, which keeps the RC nodes short. The main driver of a phase and that of its complement stand
-# side by side at the row end, so both lines leave from the same place.
+# capacitors, which keeps the RC nodes short. The main driver of a phase and
+# that of its complement stand side by side at the row end, so both lines
+# leave from the same place.
 set shared {xpdb xpdh xhead xfoot1 xfoot2 xclamph xclampl xclk xtrkb xab xhb xsb
     xrq_trk xrq_a xrq_h xrq_s xrq_pr2 xclkgb xcmpb xdclk xstb xstb1 xstb2}
 set order {xslice_%s.xg xslice_%s.xd xslice_%s.xm xslice_%s.xe xidle_%s xearly_%s
@@ -48,7 +49,6 @@ set status [catch {
         set prefixes [string map [list %s $phase] $order]
         lappend rows [pick $prefixes n] [pick $prefixes p] [concat [pick $prefixes r] [pick $prefixes c]]
     }
-    set capacitors {}
 
     # Check that every device has its place
     set count [llength [join $rows]]

@@ -2,8 +2,10 @@
 
 set pitch 0.6
 set gap 0.6
+set dry 0
 
 proc rect {layer x1 y1 x2 y2} {
+    if {$::dry} return
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
@@ -269,7 +271,10 @@ proc item_device {item} {
 }
 
 proc track {row side net} {
-    global tracks
+    global tracks dry
+    if {$dry} {
+        return 0.0
+    }
     return [dict get $tracks "$row.$side.$net"]
 }
 
@@ -285,16 +290,18 @@ proc reach_track {key x} {
     }
 }
 
-# Draw a whole cell from the globals device, rows, capacitors and ports
+# Draw a whole cell from the globals device, rows and ports
+# The cell is wired twice. A dry pass with no drawing finds how far each net
+# reaches in each channel, which sets the trunks and packs the tracks, and the
+# second pass draws at the heights that follow.
 proc draw_rows {top} {
-    global device rows capacitors ports pitch gap tracks reach narrow ring_extra
+    global device rows ports pitch gap tracks reach narrow ring_extra dry
     set tracks [dict create]
     set reach [dict create]
 
     # Size each row
     set rowinfo {}
     set widest 0.0
-    set index 0
     foreach row $rows {
         set height 0.0
         set width 0.0
@@ -304,72 +311,228 @@ proc draw_rows {top} {
             set width [expr {$width + 2 * $hx + $gap}]
             if {$hy > $height} {set height $hy}
         }
-        lappend rowinfo [list $index $height $width]
+        lappend rowinfo [list $height $width]
         if {$width > $widest} {set widest $width}
-        incr index
     }
 
-    # Place the rows with their channel tracks
-    puts "$top: placing [llength $rows] rows of devices"
+    # Place the devices along each row, centred on the widest one
     set placed {}
-    set y 0.0
     set index 0
     foreach row $rows {
-        lassign [lindex $rowinfo $index] - height width
-        lassign [row_nets $row] topnets bottomnets
-
-        # Bottom channel, then the devices, then the top channel
-        set ybottom [expr {$y + [llength $bottomnets] * $pitch + 0.6}]
-        set k 0
-        foreach net $bottomnets {
-            dict set tracks "$index.b.$net" [round5 [expr {$ybottom - 0.9 - $k * $pitch}]]
-            incr k
-        }
-        set ycentre [round5 [expr {$ybottom + $height + 0.5}]]
-        set ytop [expr {$ycentre + $height + 0.5}]
-        set k 0
-        foreach net $topnets {
-            dict set tracks "$index.t.$net" [round5 [expr {$ytop + 0.9 + $k * $pitch}]]
-            incr k
-        }
-
-        # Centre the row on the widest one
+        lassign [lindex $rowinfo $index] height width
         set x [round5 [expr {($widest - $width) / 2.0}]]
         foreach item $row {
-            set name [item_device $item]
-            lassign $device($name) type w l nf drain gate source
+            lassign $device([item_device $item]) type w l nf drain gate source
             lassign [device_extent $type $w $l $nf] hx hy
             set xc [round5 [expr {$x + $hx}]]
-            if {$type eq "c"} {
-                set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $w guard 0 doports 0]
-            } else {
-                set cell [device_cell $type $w $l $nf]
-            }
-            box values ${xc}um ${ycentre}um ${xc}um ${ycentre}um
-            if {$type eq "r"} {
-                # Lay the resistor along the row, first head to the right
-                getcell $cell 90 child 0 0
-                set ::has_resistors 1
-            } else {
-                getcell $cell child 0 0
-            }
-            if {$type ni {r c} && $w < $narrow} {
-                guard_ring $type $xc $ycentre $hx $hy
-            }
-            lappend placed [list $index $item $type $w $l $nf $xc $ycentre $drain $gate $source]
+            lappend placed [list $index $item $type $w $l $nf $xc 0.0 $drain $gate $source]
             set x [expr {$x + 2 * $hx + $gap}]
         }
-        set y [expr {$ytop + 0.9 + [llength $topnets] * $pitch + 1.5}]
         incr index
     }
-    set ytopmost $y
 
-    # Wire each device to its tracks
-    # Drains and the gate leave upwards on M2 to the M3 tracks above the row, and
-    # sources and the ring tap leave downwards to the tracks below. A resistor's
-    # first terminal leaves upwards and its second downwards.
-    puts "$top: wiring [llength $placed] device instances"
+    # Find the reach of every net in every channel
+    set dry 1
     set stubs {}
+    wire_devices $placed
+    set dry 0
+
+    # Give every net that leaves a channel, and every port, an M4 trunk
+    # Channels are numbered from the bottom, two a row. Each trunk runs near
+    # the middle of its terminals, and trunks that share no channel share a
+    # slot.
+    set rownets [dict create]
+    dict for {key span} $reach {
+        dict lappend rownets [join [lrange [split $key .] 2 end] .] $key
+    }
+    set wanted {}
+    dict for {net keys} $rownets {
+        if {[llength $keys] > 1 || [lsearch -exact $ports $net] >= 0} {
+            set sum 0.0
+            set low 1000000
+            set high -1
+            foreach key $keys {
+                lassign [dict get $reach $key] xmin xmax
+                set sum [expr {$sum + ($xmin + $xmax) / 2.0}]
+                set channel [channel_of $key]
+                if {$channel < $low} {set low $channel}
+                if {$channel > $high} {set high $channel}
+            }
+            lappend wanted [list $net [expr {$sum / [llength $keys]}] $low $high]
+        }
+    }
+    set taken [dict create]
+    foreach stub $stubs {
+        lassign $stub x row
+        foreach slot [list [expr {int(floor($x / $pitch))}] [expr {int(ceil($x / $pitch))}]] {
+            dict lappend taken $slot [list [expr {2 * $row}] [expr {2 * $row + 1}]]
+        }
+    }
+    set trunkx [dict create]
+    foreach item [lsort -real -index 1 $wanted] {
+        lassign $item net x low high
+        set slot [expr {round($x / $pitch)}]
+        for {set step 0} {1} {incr step} {
+            set try [expr {$step % 2 ? $slot + ($step + 1) / 2 : $slot - $step / 2}]
+            set free 1
+            if {[dict exists $taken $try]} {
+                foreach span [dict get $taken $try] {
+                    lassign $span first last
+                    if {$low <= $last && $high >= $first} {
+                        set free 0
+                        break
+                    }
+                }
+            }
+            if {$free} break
+        }
+        dict lappend taken $try [list $low $high]
+        dict set trunkx $net [round5 [expr {$try * $pitch}]]
+    }
+    set trunknets [lsort [dict keys $trunkx]]
+
+    # Pack the tracks of each channel
+    # A track holds several nets end to end, 0.6 um apart, and spans the
+    # terminals and the trunk of each. A span is at least 0.3 um for the
+    # Metal3 area rule.
+    set spans [dict create]
+    dict for {key span} $reach {
+        set net [join [lrange [split $key .] 2 end] .]
+        lassign $span xstart xend
+        if {[dict exists $trunkx $net]} {
+            set xt [dict get $trunkx $net]
+            if {$xt < $xstart} {set xstart $xt}
+            if {$xt > $xend} {set xend $xt}
+        }
+        if {$xend < $xstart + 0.3} {set xend [expr {$xstart + 0.3}]}
+        dict set spans $key [list $xstart $xend]
+        dict lappend bychannel [channel_of $key] [list $key $xstart $xend]
+    }
+    set slotof [dict create]
+    set count [dict create]
+    dict for {channel items} $bychannel {
+        set ends {}
+        foreach item [lsort -real -index 1 $items] {
+            lassign $item key xstart xend
+            set slot -1
+            for {set k 0} {$k < [llength $ends]} {incr k} {
+                if {[lindex $ends $k] + 0.6 + 0.3 <= $xstart} {
+                    set slot $k
+                    break
+                }
+            }
+            if {$slot < 0} {
+                set slot [llength $ends]
+                lappend ends $xend
+            } else {
+                lset ends $slot $xend
+            }
+            dict set slotof $key $slot
+        }
+        dict set count $channel [llength $ends]
+    }
+
+    # Stack the rows with their channels
+    puts "$top: placing [llength $rows] rows of devices"
+    set y 0.0
+    set rowy {}
+    for {set index 0} {$index < [llength $rows]} {incr index} {
+        lassign [lindex $rowinfo $index] height
+        set below [expr {[dict exists $count [expr {2 * $index}]] ? [dict get $count [expr {2 * $index}]] : 0}]
+        set above [expr {[dict exists $count [expr {2 * $index + 1}]] ? [dict get $count [expr {2 * $index + 1}]] : 0}]
+        set ybottom [expr {$y + $below * $pitch + 0.6}]
+        set ycentre [round5 [expr {$ybottom + $height + 0.5}]]
+        set ytop [expr {$ycentre + $height + 0.5}]
+        dict for {key slot} $slotof {
+            lassign [split $key .] row side
+            if {$row != $index} continue
+            if {$side eq "b"} {
+                dict set tracks $key [round5 [expr {$ybottom - 0.9 - $slot * $pitch}]]
+            } else {
+                dict set tracks $key [round5 [expr {$ytop + 0.9 + $slot * $pitch}]]
+            }
+        }
+        lappend rowy $ycentre
+        set y [expr {$ytop + 0.9 + $above * $pitch + 1.5}]
+    }
+
+    # Place the device cells
+    set final {}
+    foreach entry $placed {
+        lassign $entry index item type w l nf xc - drain gate source
+        set ycentre [lindex $rowy $index]
+        lassign [device_extent $type $w $l $nf] hx hy
+        if {$type eq "c"} {
+            set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $w guard 0 doports 0]
+        } else {
+            set cell [device_cell $type $w $l $nf]
+        }
+        box values ${xc}um ${ycentre}um ${xc}um ${ycentre}um
+        if {$type eq "r"} {
+            # Lay the resistor along the row, first head to the right
+            getcell $cell 90 child 0 0
+            lappend ::extblock [list [expr {$xc - $l / 2.0 - 0.61}] [expr {$ycentre - $w / 2.0 - 0.18}] \
+                [expr {$xc + $l / 2.0 + 0.61}] [expr {$ycentre + $w / 2.0 + 0.18}]]
+        } else {
+            getcell $cell child 0 0
+        }
+        if {$type ni {r c} && $w < $narrow} {
+            guard_ring $type $xc $ycentre $hx $hy
+        }
+        lset entry 7 $ycentre
+        lappend final $entry
+    }
+
+    # Wire at the final heights
+    puts "$top: wiring [llength $final] device instances"
+    set stubs {}
+    wire_devices $final
+
+    # Draw the tracks
+    dict for {key span} $spans {
+        lassign $span xstart xend
+        set yt [dict get $tracks $key]
+        rect metal3 [expr {$xstart - 0.15}] [expr {$yt - 0.15}] [expr {$xend + 0.15}] [expr {$yt + 0.15}]
+    }
+
+    # Draw the trunks and label them
+    foreach net $trunknets {
+        set xt [dict get $trunkx $net]
+        set ylow 1e9
+        set yhigh -1e9
+        foreach key [dict get $rownets $net] {
+            set yt [dict get $tracks $key]
+            via via3 $xt $yt
+            if {$yt < $ylow} {set ylow $yt}
+            if {$yt > $yhigh} {set yhigh $yt}
+        }
+        rect metal4 [expr {$xt - 0.15}] [expr {$ylow - 0.15}] [expr {$xt + 0.15}] [expr {$yhigh + 1.0}]
+        box values ${xt}um [expr {$yhigh + 0.7}]um ${xt}um [expr {$yhigh + 0.7}]um
+        label [string map {. _} $net] c metal4
+        if {[lsearch -exact $ports $net] >= 0} {
+            port make
+        }
+    }
+    foreach net $ports {
+        if {![dict exists $trunkx $net]} {
+            error "port $net has no terminal"
+        }
+    }
+    puts "$top: [llength $trunknets] trunks"
+}
+
+# Number a channel from the bottom, two a row
+proc channel_of {key} {
+    lassign [split $key .] row side
+    return [expr {2 * $row + ($side eq "t" ? 1 : 0)}]
+}
+
+# Wire each device to its tracks
+# Drains and the gate leave upwards on M2 to the M3 tracks above the row, and
+# sources and the ring tap leave downwards to the tracks below. A resistor's
+# first head leaves upwards and its second downwards.
+proc wire_devices {placed} {
+    global narrow stubs
     foreach entry $placed {
         lassign $entry row item type w l nf xc yc drain gate source
         lassign [device_extent $type $w $l $nf] hx hy
@@ -396,7 +559,7 @@ proc draw_rows {top} {
             rect metal4 [expr {$xb - 0.15}] $yb [expr {$xb + 0.15}] $ypad
             via via3 $xb $yb
             reach_track "$row.b.$source" $xb
-            lappend stubs [list $xc $yt $ypad] [list $xb $yb $ypad]
+            lappend stubs [list $xc $row] [list $xb $row]
             continue
         } elseif {$type eq "r"} {
             # Resistor heads on M2, the first one up and the second one down
@@ -484,170 +647,83 @@ proc draw_rows {top} {
         reach_track "$row.b.$rail" $xr
     }
 
-    # Place the capacitors in a row above the devices
-    set ymax $ytopmost
-    if {[llength $capacitors] > 0} {
-        puts "$top: placing the capacitors"
-        set capnets {}
-        foreach {name size cap_top bottom} $capacitors {
-            foreach net [list $cap_top $bottom] {
-                if {[lsearch -exact $capnets $net] < 0} {lappend capnets $net}
-            }
-        }
-        set capnets [lsort $capnets]
-        set caprow [llength $rows]
-        set ycap [expr {$ytopmost + [llength $capnets] * $pitch + 0.6}]
-        set k 0
-        foreach net $capnets {
-            dict set tracks "$caprow.b.$net" [round5 [expr {$ycap - 0.9 - $k * $pitch}]]
-            incr k
-        }
-        set capwidth 0.0
-        set tallest 0.0
-        foreach {name size cap_top bottom} $capacitors {
-            set capwidth [expr {$capwidth + $size + 1.2 + 3.0}]
-            if {$size > $tallest} {set tallest $size}
-        }
-        set x [round5 [expr {($widest - $capwidth + 3.0) / 2.0}]]
-        foreach {name size cap_top bottom} $capacitors {
-            set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size guard 0 doports 0]
-            if {[cellname list property $cell FIXED_BBOX] eq ""} {
-                error "the generator drew no $name capacitor"
-            }
-            set half [expr {$size / 2.0 + 0.6}]
-            set xc [round5 [expr {$x + $half}]]
-            set yc [round5 [expr {$ycap + 2.5 + $half}]]
-            box values ${xc}um ${yc}um ${xc}um ${yc}um
-            getcell $cell child 0 0
+}
 
-            # Bring the top plate down on TopMetal1 to a TopVia1 pad
-            set ypad [round5 [expr {$yc - $half - 1.3}]]
-            rect metal6 [expr {$xc - 0.9}] [expr {$ypad - 0.82}] [expr {$xc + 0.9}] $yc
-            via via5 $xc $ypad 0.31
-            via metal5 $xc $ypad 0.5
-            via via4 $xc $ypad
-            set yt [track $caprow b $cap_top]
-            rect metal4 [expr {$xc - 0.15}] $yt [expr {$xc + 0.15}] $ypad
-            via via3 $xc $yt
-            reach_track "$caprow.b.$cap_top" $xc
+# Read an eight-byte GDS real
+proc gds_real {bytes} {
+    binary scan $bytes Wu word
+    set first [expr {$word >> 56}]
+    set mantissa [expr {$word & 0x00ffffffffffffff}]
+    set sign [expr {$first & 0x80 ? -1.0 : 1.0}]
+    set exponent [expr {($first & 0x7f) - 64}]
+    return [expr {$sign * $mantissa / pow(2.0, 56) * pow(16.0, $exponent)}]
+}
 
-            # Tab the bottom plate out on Metal5
-            set xb [round5 [expr {$xc + $half - 0.6}]]
-            rect metal5 [expr {$xb - 0.3}] [expr {$ypad - 0.3}] [expr {$xb + 0.3}] [expr {$yc - $half + 0.1}]
-            via via4 $xb $ypad
-            set yb [track $caprow b $bottom]
-            rect metal4 [expr {$xb - 0.15}] $yb [expr {$xb + 0.15}] $ypad
-            via via3 $xb $yb
-            reach_track "$caprow.b.$bottom" $xb
-            lappend stubs [list $xc $yt $ypad] [list $xb $yb $ypad]
-            set x [expr {$x + 2 * $half + 3.0}]
-        }
-        set ymax [expr {$ycap + 2.5 + $tallest + 1.2 + 1.0}]
-    }
+# Add rectangles on one layer to the top structure of a GDS file
+proc gds_add_rects {path top layer datatype rects} {
+    set handle [open $path rb]
+    set data [read $handle]
+    close $handle
 
-    # Give every net that leaves a row, and every port, an M4 trunk
-    # Each trunk runs near the middle of its terminals. A trunk slot is shared
-    # by trunks whose spans are 1 um apart, which keeps the cell narrow.
-    set rownets [dict create]
-    dict for {key span} $reach {
-        lassign [split $key .] row side
-        set net [join [lrange [split $key .] 2 end] .]
-        dict lappend rownets $net $key
-    }
-    set wanted {}
-    dict for {net keys} $rownets {
-        if {[llength $keys] > 1 || [lsearch -exact $ports $net] >= 0} {
-            set sum 0.0
-            set ylow 1e9
-            set yhigh -1e9
-            foreach key $keys {
-                lassign [dict get $reach $key] xmin xmax
-                set sum [expr {$sum + ($xmin + $xmax) / 2.0}]
-                set yt [dict get $tracks $key]
-                if {$yt < $ylow} {set ylow $yt}
-                if {$yt > $yhigh} {set yhigh $yt}
-            }
-            lappend wanted [list $net [expr {$sum / [llength $keys]}] $ylow [expr {$yhigh + 1.0}]]
+    # Find the database unit and the end of the top structure
+    set offset 0
+    set unit ""
+    set current ""
+    set insert -1
+    while {$offset < [string length $data]} {
+        binary scan $data @${offset}Sucucu length type kind
+        if {$length < 4} {
+            error "$path: a GDS record of $length bytes at $offset"
         }
-    }
-    set taken [dict create]
-    foreach stub $stubs {
-        lassign $stub x ylow yhigh
-        foreach slot [list [expr {int(floor($x / $pitch))}] [expr {int(ceil($x / $pitch))}]] {
-            dict lappend taken $slot [list $ylow $yhigh]
-        }
-    }
-    set trunkx [dict create]
-    set trunky [dict create]
-    foreach item [lsort -real -index 1 $wanted] {
-        lassign $item net x ylow yhigh
-        set slot [expr {round($x / $pitch)}]
-        for {set step 0} {1} {incr step} {
-            set try [expr {$step % 2 ? $slot + ($step + 1) / 2 : $slot - $step / 2}]
-            set free 1
-            if {[dict exists $taken $try]} {
-                foreach span [dict get $taken $try] {
-                    lassign $span low high
-                    if {$ylow < $high + 1.0 && $yhigh > $low - 1.0} {
-                        set free 0
-                        break
-                    }
+        set body [string range $data [expr {$offset + 4}] [expr {$offset + $length - 1}]]
+        switch -- $type {
+            3 {set unit [gds_real [string range $body 8 15]]}
+            6 {set current [string trimright $body "\0"]}
+            7 {
+                if {$current eq $top} {
+                    set insert $offset
                 }
             }
-            if {$free} break
         }
-        dict lappend taken $try [list $ylow $yhigh]
-        dict set trunkx $net [round5 [expr {$try * $pitch}]]
-        dict set trunky $net [list $ylow $yhigh]
+        if {$type == 4} break
+        incr offset $length
     }
-    set trunknets [lsort [dict keys $trunkx]]
-
-    # Draw the tracks
-    # A net that stays inside one row spans its own terminals only. A track is
-    # at least 0.6 um long for the Metal3 area rule.
-    dict for {key span} $reach {
-        set net [join [lrange [split $key .] 2 end] .]
-        lassign $span xstart xend
-        set yt [dict get $tracks $key]
-        if {[dict exists $trunkx $net]} {
-            set xt [dict get $trunkx $net]
-            if {$xt < $xstart} {set xstart $xt}
-            if {$xt > $xend} {set xend $xt}
-        }
-        if {$xend < $xstart + 0.3} {set xend [expr {$xstart + 0.3}]}
-        rect metal3 [expr {$xstart - 0.15}] [expr {$yt - 0.15}] [expr {$xend + 0.15}] [expr {$yt + 0.15}]
+    if {$unit eq "" || $insert < 0} {
+        error "$path: no units or no structure $top"
     }
 
-    # Draw the trunks and label them
-    foreach net $trunknets {
-        set xt [dict get $trunkx $net]
-        lassign [dict get $trunky $net] ylow yhigh
-        foreach key [dict get $rownets $net] {
-            via via3 $xt [dict get $tracks $key]
+    # Write each rectangle as a closed boundary
+    set scale [expr {1e-6 / $unit}]
+    set records ""
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set points {}
+        foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
+            lappend points [expr {round($x * $scale)}] [expr {round($y * $scale)}]
         }
-        rect metal4 [expr {$xt - 0.15}] [expr {$ylow - 0.15}] [expr {$xt + 0.15}] $yhigh
-        box values ${xt}um [expr {$yhigh - 0.3}]um ${xt}um [expr {$yhigh - 0.3}]um
-        label [string map {. _} $net] c metal4
-        if {[lsearch -exact $ports $net] >= 0} {
-            port make
-        }
+        append records [binary format Sucucu 4 8 0]
+        append records [binary format SucucuS 6 13 2 $layer]
+        append records [binary format SucucuS 6 14 2 $datatype]
+        append records [binary format Sucucu 44 16 3][binary format I10 $points]
+        append records [binary format Sucucu 4 17 0]
     }
-    foreach net $ports {
-        if {![dict exists $trunkx $net]} {
-            error "port $net has no terminal"
-        }
-    }
-    puts "$top: [llength $trunknets] trunks"
+    set data [string range $data 0 [expr {$insert - 1}]]$records[string range $data $insert end]
+    set handle [open $path wb]
+    puts -nonewline $handle $data
+    close $handle
 }
 
 # Write the GDS
-# Magic leaves EXTBlock out of an rppd, so it is added to the written file.
+# Magic leaves EXTBlock (111/0) out of an rppd, so it is added to the written
+# file over the body and its heads, grown by 0.18 um.
 proc write_gds {top path} {
+    global extblock
     select top cell
     puts "$top: bounding box [box values]"
     puts "$top: writing $path"
     gds write $path
-    if {[info exists ::has_resistors]} {
-        puts [exec $::env(PYTHON_EXE) scripts/add_extblock.py $path]
+    if {[info exists extblock] && [llength $extblock] > 0} {
+        gds_add_rects $path $top 111 0 $extblock
+        puts "$top: EXTBlock over [llength $extblock] resistors"
     }
 }
