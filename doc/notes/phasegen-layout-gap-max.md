@@ -2,25 +2,38 @@
 
 ## What failed
 
-On the extraction of the drawn phase generator, `signoff run
-signoff/phasegen.toml` gave the largest gap (`gap_max_ns`) as 3.619 ns at
-typical and 4.925 ns at slow_cold, against at most 3 ns. The schematic gave
-2.158 ns and 2.818 ns. Every gap grew by 1.0 ns to 2.1 ns, and the smallest one
-(`gap_ns`) went from 1.596 ns to 2.548 ns at fast_hot.
+On the extraction of the drawn phase generator, `signoff sim
+signoff/phasegen.toml phasegen --corner slow_cold` gave the largest gap
+(`gap_max_ns`) as 3.962 ns, against at most 3 ns. The schematic gave 2.818 ns.
+Every gap grew, by 0.5 ns at fast_hot and by 1.1 ns at slow_cold. The row
+`phase_gap` (at least 1.5 ns) gained margin, from 1.596 ns to 2.114 ns at
+fast_hot.
 
 ## Cause
 
 The layout adds wiring capacitance to the nodes that set the gap. The idle lines
 (`idle_trk`, `idle_a`, `idle_h`, `idle_s`) each reach the grant stacks of three
-other slices and carry 73 fF to 109 fF, and the RC node of each `pg_idle` and
-`pg_delay` carries 29 fF to 34 fF next to its 54 fF to 96 fF capacitor. With the
-resistors and capacitors in one row for the whole cell, the RC nodes carried
-61 fF to 119 fF, and the extracted gaps at fast_hot were 2.841 ns and 3.597 ns.
+other slices and carry 63 fF to 83 fF, which the 2 um by 4 um inverter `xs3`
+drives. The RC node of each `pg_idle` and `pg_delay` carries 20 fF to 29 fF next
+to its 54 fF to 96 fF capacitor. Gate delays spread over the corners more than
+the RC delay does, so the gate-driven wire moves the slow_cold gaps most.
+
+Two runs at slow_cold on copies of the extraction of the first floorplan
+(`gap_ns` 4.454 ns, `gap_max_ns` 4.925 ns) show the share of each:
+
+| Copy of the extraction | gap_ns | gap_max_ns |
+|---|---|---|
+| as extracted | 4.454 | 4.925 |
+| without the wire capacitance of the RC nodes | 3.703 | 4.057 |
+| without the wire capacitance of the idle lines and the sense chain | 3.182 | 3.748 |
 
 ## Fix
 
-Not fixed. Giving each slice its own resistor row was the only attempt, and it
-brought the gaps at fast_hot down to 2.548 ns and 2.795 ns. Two ways remain open:
-a floorplan that shares channel tracks and keeps the four slices side by side,
-which shortens the idle lines, and shorter `pg_idle` resistors that take the
-extracted wire into account, which is a change of the schematic.
+Not fixed. Two floorplans were tried. The first had every resistor in one row
+and every capacitor above it (4.925 ns). A resistor and capacitor row for each
+slice, with the tracks packed end to end, gave 3.962 ns. Even without the wire
+load of the idle lines, the first floorplan kept 3.748 ns, and every layout
+adds some wire to the RC nodes, so a floorplan alone is unlikely to bring the
+gap under 3 ns. The schematic must take the wire into account, for example
+with shorter `pg_idle` resistors, since `phase_gap` now has 0.6 ns of margin at
+fast_hot, or with a larger `xs3`.
