@@ -25,6 +25,10 @@ extracted or schematic. The notes `gain-chain-strobe-timestep`,
 `gain-read-before-edge` and `gain-chained-charge-terms` come from the chained
 gain deck, and `bias-startup-fault-escape` from a CI run and a fault copy,
 all on the extracted OTA and array. The notes
+`phasegen-layout`, `phasegen-layout-gap-max` and `bias-layout` come from
+`signoff sim signoff/phasegen.toml` and `signoff sim signoff/bias.toml` on the
+extracted phase generator and bias, and label each figure as extracted or
+schematic. The notes
 `model-parameter-parser` and `logic-ramp-margin` come from Icarus runs of the
 model and the logic bench and give no circuit figure. Every figure in the other notes comes from schematics
 (the sub-ADC and phase generator benches hold no drawn block,

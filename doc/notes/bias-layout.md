@@ -37,20 +37,33 @@ the resistors.
 
 ## Results
 
-From `signoff run signoff/bias.toml` (extracted, OTAs as schematic):
+From `signoff run signoff/bias.toml --only drc,lvs,pex` and `signoff sim
+signoff/bias.toml bias` at each corner (extracted bias, OTAs as schematic):
 
 | Item | Result |
 |---|---|
 | DRC, kit KLayout decks | no violation |
 | LVS | match |
-| Area (`bias.area_um2`) | 25,859 um2, about 138 um by 188 um |
-| Wiring capacitance (`bias.wiring_fF`) | 983 fF |
+| Area (`bias.area_um2`) | 22,556 um2, about 138 um by 164 um |
+| Wiring capacitance (`bias.wiring_fF`) | 989 fF |
 
 | Corner | t_settle_ns after the supply ramp | t_settle_ns after pd | i_bias_ma | i_pd_ua |
 |---|---|---|---|---|
-| typical | 62.25 | 71.57 | 0.173 | 0.021 |
-| slow_cold | 94.53 | 107.88 | 0.137 | 0.015 |
-| fast_hot | 55.75 | 57.48 | 0.218 | 0.197 |
+| typical | 61.75 | 65.91 | 0.173 | 0.021 |
+| slow_cold | 94.40 | 99.40 | 0.137 | 0.014 |
+| fast_hot | 55.75 | 54.50 | 0.218 | 0.195 |
+
+The row `bias_startup` (at most 250 ns) is met at every corner, worst at
+slow_cold with 99.40 ns.
+
+## Planted faults
+
+The faults `bias_startup_pullup_polarity` and `bias_core_switch_polarity` of
+`signoff/leabit.toml` patch only the schematic. Once the macro benches simulate
+the extracted bias, they no longer change the simulated circuit. The faults
+`bias_drawn_startup_pullup_polarity` and `bias_drawn_core_switch_polarity` of
+`signoff/bias.toml` make the same changes in the schematic and in the layout
+table, so LVS still matches and the start-up row must catch them.
 
 ## What failed
 
