@@ -27,13 +27,16 @@ Two runs at slow_cold on copies of the extraction of the first floorplan
 | without the wire capacitance of the RC nodes | 3.703 | 4.057 |
 | without the wire capacitance of the idle lines and the sense chain | 3.182 | 3.748 |
 
+The same copy of the packed layout's extraction, without the wire capacitance
+of the idle lines and the sense chain, gave 2.947 ns and 3.268 ns against 3.675 ns
+and 3.962 ns as extracted.
+
 ## Fix
 
 Not fixed. Two floorplans were tried. The first had every resistor in one row
 and every capacitor above it (4.925 ns). A resistor and capacitor row for each
-slice, with the tracks packed end to end, gave 3.962 ns. Even without the wire
-load of the idle lines, the first floorplan kept 3.748 ns, and every layout
-adds some wire to the RC nodes, so a floorplan alone is unlikely to bring the
-gap under 3 ns. The schematic must take the wire into account, for example
+slice, with the tracks packed end to end, gave 3.962 ns. Even without any wire
+load on the idle lines, the packed layout keeps 3.268 ns, so a floorplan that
+only shortens the idle lines can't bring the gap under 3 ns. The schematic must take the wire into account, for example
 with shorter `pg_idle` resistors, since `phase_gap` now has 0.6 ns of margin at
 fast_hot, or with a larger `xs3`.
