@@ -396,6 +396,7 @@ proc draw_rows {top} {
     # terminals and the trunk of each. A span is at least 0.3 um for the
     # Metal3 area rule.
     set spans [dict create]
+    set bychannel [dict create]
     dict for {key span} $reach {
         set net [join [lrange [split $key .] 2 end] .]
         lassign $span xstart xend
