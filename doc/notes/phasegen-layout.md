@@ -74,16 +74,18 @@ at each corner (extracted):
 
 The schematic figures are those of `phasegen-gated-rail-gap.md`. The row
 `phase_gap` is met at every corner on the extraction, but `phase_gap_max` is not
-met at slow_cold (`phasegen-layout-gap-max.md`). The full
-sign-off run of the first floorplan gave SIGNOFF PASS, with the row met at every
-corner.
+met at slow_cold (`phasegen-layout-gap-max.md`). The one whole
+`signoff run signoff/phasegen.toml` was made on the first floorplan and gave
+SIGNOFF PASS, with `phase_gap` at 2.548 ns at fast_hot. It was not repeated on
+the packed layout, whose checks were run one by one.
 
 ## What failed
 
-- Single-finger devices under 0.5 um had their gate pad and source via 0.17 um
-  apart on Metal2 (M2.b needs 0.21 um). These devices now have their own wider
-  ring, with the gate pad raised on a Metal1 tab and the source via at the middle
-  of the strip.
+- Inside the kit's ring, a single 0.3 um finger leaves 0.08 um between the
+  Metal2 pads of the gate and the source via (M2.b needs 0.21 um). This was
+  found from the generator's geometry before the first DRC. These devices now
+  have their own wider ring, with the gate pad raised on a Metal1 tab and the
+  source via at the middle of the strip.
 - The first DRC found 271 Metal1 shapes under 0.09 um2 (M1.d): the lone bottom
   gate head of every single-finger device and the strips of the narrow ones. The
   script now widens each to at least 0.09 um2. The first widening left 0.14 um
