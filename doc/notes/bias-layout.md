@@ -32,7 +32,7 @@ two heads. The dummies have both heads on `vss`, and LVS drops them.
 
 Wiring is that of `phasegen-layout.md`. Every port and every inner trunk is
 labelled with its net name, so `nr`, which `tb/bias.sp` probes as `xbias.nr`,
-keeps its name in the extraction. `scripts/add_extblock.py` adds EXTBlock over
+keeps its name in the extraction. `layout/rows.tcl` adds EXTBlock over
 the resistors.
 
 ## Results
