@@ -27,6 +27,10 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)
 	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 
+# Layouts of the row engine, the phase generator's read from its schematic
+build/layout/phasegen.gds: layout/rows.tcl cells/phasegen.sp
+build/layout/bias.gds: layout/rows.tcl
+
 # Extracted leaves with their fingers merged for the macro benches
 # Each drawn leaf is extracted by its own configuration.
 extract: build/extracted/ota.merged.spice
