@@ -55,7 +55,8 @@ signoff/bias.toml bias` at each corner (extracted bias, OTAs as schematic):
 
 The row `bias_startup` (at most 250 ns) is met at every corner, worst at
 slow_cold with 99.40 ns. The one whole `signoff run signoff/bias.toml` was made
-on the first floorplan and gave SIGNOFF PASS, with 107.88 ns at slow_cold.
+before the tracks were packed and gave SIGNOFF PASS, with 107.88 ns at
+slow_cold.
 
 ## Planted fault
 

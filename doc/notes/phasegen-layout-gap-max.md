@@ -18,25 +18,29 @@ drives. The RC node of each `pg_idle` and `pg_delay` carries 20 fF to 29 fF next
 to its 54 fF to 96 fF capacitor. Gate delays spread over the corners more than
 the RC delay does, so the gate-driven wire moves the slow_cold gaps most.
 
-Two runs at slow_cold on copies of the extraction of the first floorplan
-(`gap_ns` 4.454 ns, `gap_max_ns` 4.925 ns) show the share of each:
+Runs at slow_cold on copies of an extraction with some wire capacitance taken
+out show the share of each:
 
-| Copy of the extraction | gap_ns | gap_max_ns |
-|---|---|---|
-| as extracted | 4.454 | 4.925 |
-| without the wire capacitance of the RC nodes | 3.703 | 4.057 |
-| without the wire capacitance of the idle lines and the sense chain | 3.182 | 3.748 |
-
-The same copy of the packed layout's extraction, without the wire capacitance
-of the idle lines and the sense chain, gave 2.947 ns and 3.268 ns against 3.675 ns
-and 3.962 ns as extracted.
+| Layout | Copy of the extraction | gap_ns | gap_max_ns |
+|---|---|---|---|
+| one resistor row for each slice, tracks not packed | as extracted | 4.454 | 4.925 |
+| the same | without the wire capacitance of the RC nodes | 3.703 | 4.057 |
+| the same | without the wire capacitance of the idle lines and the sense chain | 3.182 | 3.748 |
+| tracks packed (the final layout) | as extracted | 3.675 | 3.962 |
+| the same | without the wire capacitance of the idle lines and the sense chain | 2.947 | 3.268 |
 
 ## Fix
 
-Not fixed. Two floorplans were tried. The first had every resistor in one row
-and every capacitor above it (4.925 ns). A resistor and capacitor row for each
-slice, with the tracks packed end to end, gave 3.962 ns. Even without any wire
-load on the idle lines, the packed layout keeps 3.268 ns, so a floorplan that
-only shortens the idle lines can't bring the gap under 3 ns. The schematic must take the wire into account, for example
-with shorter `pg_idle` resistors, since `phase_gap` now has 0.6 ns of margin at
-fast_hot, or with a larger `xs3`.
+Not fixed. Three layouts were tried:
+
+| Layout | Corner | gap_ns | gap_max_ns |
+|---|---|---|---|
+| every resistor in one row, every capacitor in a row above | fast_hot | 2.841 | 3.597 |
+| a resistor and capacitor row for each slice | slow_cold | 4.454 | 4.925 |
+| the same with the channel tracks packed end to end | slow_cold | 3.675 | 3.962 |
+
+Even without any wire load on the idle lines, the final layout keeps 3.268 ns,
+so a floorplan that only shortens the idle lines can't bring the gap under
+3 ns. The schematic must take the wire into account, for example with shorter
+`pg_idle` resistors, since `phase_gap` now has 0.6 ns of margin at fast_hot, or
+with a larger `xs3`.

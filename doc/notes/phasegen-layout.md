@@ -75,9 +75,10 @@ at each corner (extracted):
 The schematic figures are those of `phasegen-gated-rail-gap.md`. The row
 `phase_gap` is met at every corner on the extraction, but `phase_gap_max` is not
 met at slow_cold (`phasegen-layout-gap-max.md`). The one whole
-`signoff run signoff/phasegen.toml` was made on the first floorplan and gave
-SIGNOFF PASS, with `phase_gap` at 2.548 ns at fast_hot. It was not repeated on
-the packed layout, whose checks were run one by one.
+`signoff run signoff/phasegen.toml` was made with a resistor row for each
+slice, before the tracks were packed, and gave SIGNOFF PASS, with `phase_gap` at
+2.548 ns at fast_hot. It was not repeated on the packed layout, whose checks
+were run one by one.
 
 ## What failed
 
