@@ -94,7 +94,8 @@ were run one by one.
   stay 0.18 um apart.
 - The first floorplan placed all resistors in one row and all capacitors above
   it. The RC nodes then carried 61 fF to 119 fF of wire against capacitors of
-  54 fF to 96 fF, and every gap grew by about 1.2 ns at fast_hot. Each slice now
+  54 fF to 96 fF, and at fast_hot `gap_ns` grew from 1.596 ns to 2.841 ns and
+  `gap_max_ns` from 1.715 ns to 3.597 ns. Each slice now
   has its own resistor and capacitor row, which brought the RC nodes down to
   29 fF to 34 fF. Packing the tracks end to end then shortened the cell from
   456 um to 291 um, and the RC nodes carry 20 fF to 29 fF.
