@@ -27,9 +27,8 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)
 	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 
-# Layouts of the row engine, the phase generator's read from its schematic
-build/layout/phasegen.gds: layout/rows.tcl cells/phasegen.sp
-build/layout/bias.gds: layout/rows.tcl
+# The phase generator's layout reads its schematic
+build/layout/phasegen.gds: cells/phasegen.sp
 
 # Extracted leaves with their fingers merged for the macro benches
 # Each drawn leaf is extracted by its own configuration.

@@ -1,7 +1,8 @@
 # Bias layout
 
-The bias is drawn by `layout/bias.tcl` with the row engine of `layout/rows.tcl`,
-from a device table in the style of `layout/ota.tcl`. You build it with
+The bias is drawn by `layout/bias.tcl` from a device table in the style of
+`layout/ota.tcl`, with the row placing and wiring procedures of
+`layout/phasegen.tcl`. You build it with
 `make build/layout/bias.gds`, and you check it with `signoff run
 signoff/bias.toml`. While you work on it, `signoff extract signoff/bias.toml
 bias` runs the match alone in a few seconds.
@@ -32,7 +33,7 @@ two heads. The dummies have both heads on `vss`, and LVS drops them.
 
 Wiring is that of `phasegen-layout.md`. Every port and every inner trunk is
 labelled with its net name, so `nr`, which `tb/bias.sp` probes as `xbias.nr`,
-keeps its name in the extraction. `layout/rows.tcl` adds EXTBlock over
+keeps its name in the extraction. The script adds EXTBlock over
 the resistors.
 
 ## Results

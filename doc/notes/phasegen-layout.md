@@ -1,8 +1,8 @@
 # Phase generator layout
 
 The phase generator is drawn by `layout/phasegen.tcl`, a Magic script that reads
-`cells/phasegen.sp`, flattens it to the kit's devices and places them in rows with
-the row engine of `layout/rows.tcl`. You build it with
+`cells/phasegen.sp`, flattens it to the kit's devices and places them in rows. The script holds
+its own placing and wiring procedures, as every layout script does. You build it with
 `make build/layout/phasegen.gds`, and you check it with
 `signoff run signoff/phasegen.toml`. While you work on it,
 `signoff extract signoff/phasegen.toml phasegen` runs the match alone in a few
@@ -45,7 +45,7 @@ TopVia1 and Via4 stubs to the tracks under their row.
 Every port is labelled on its Metal4 trunk in the top cell, and each inner trunk
 carries its flattened net name (`xidle_trk_n` for `xidle_trk/n`).
 
-Magic writes rppd without EXTBlock (111/0). `layout/rows.tcl` adds it to the
+Magic writes rppd without EXTBlock (111/0). The script adds it to the
 written GDS over each resistor body and its heads, grown by 0.18 um.
 
 Magic also leaves the body of each rppd as a node that has capacitance only.
