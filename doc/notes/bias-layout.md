@@ -59,14 +59,14 @@ slow_cold with 99.40 ns. The one whole `signoff run signoff/bias.toml` was made
 before the tracks were packed and gave SIGNOFF PASS, with 107.88 ns at
 slow_cold.
 
-## Planted fault
+## Planted faults
 
-The faults `bias_startup_pullup_polarity` and `bias_core_switch_polarity` of
-`signoff/leabit.toml` patch only the schematic. Once the macro benches simulate
-the extracted bias, they no longer change the simulated circuit. The fault
-`bias_drawn_core_switch_polarity` of `signoff/bias.toml` makes the core switch
-change in the schematic and in the layout table alike, so LVS still matches
-and the start-up row must catch it.
+The bias faults patch the schematic and the layout table alike, so LVS still
+matches and only the start-up row can catch them. `bias_core_switch_polarity`
+serves `signoff/bias.toml` and `signoff/leabit.toml`, and
+`bias_startup_pullup_polarity` serves `signoff/leabit.toml` alone, as a listed
+miss. Both configurations rebuild the layout, and the macro configuration also
+its merged extraction, before the run.
 
 ## What failed
 
