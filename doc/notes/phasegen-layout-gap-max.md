@@ -44,3 +44,22 @@ so a floorplan that only shortens the idle lines can't bring the gap under
 3 ns. The schematic must take the wire into account, for example with shorter
 `pg_idle` resistors, since `phase_gap` now has 0.6 ns of margin at fast_hot, or
 with a larger `xs3`.
+
+Two changes of the schematic were then tried on copies of the drawn phase
+generator, which reads its schematic, so each layout followed. Each was
+`signoff sim signoff/phasegen.toml phasegen --corner slow_cold --samples 0` on
+the extraction of commit edc0fac with the change:
+
+| Change | gap_ns | gap_max_ns | CPU (s) |
+|---|---|---|---|
+| `xs2` and `xs3` of `pg_idle` twice as wide | 3.576 | 4.014 | 59.4 |
+| the same, and the `pg_idle` resistor 28 um instead of 34 um | 3.212 | 3.620 | 61.6 |
+
+Wider idle drivers gave nothing, so the idle lines' own edge does not set the
+gap. A shorter resistor moves every gap by about the same time, about 0.37 ns
+at slow_cold for 6 um. The RC part is then about 2.2 ns of the 3.6 ns to 4.0 ns
+at slow_cold, and the gate part about 1.8 ns, against about 0.7 ns at fast_hot.
+Cutting only the RC part far enough to bring the largest gap under 3 ns at
+slow_cold would take the smallest gap at fast_hot under 1.5 ns, so the gate
+part of the gap has to shrink first. Neither change was kept, and the row
+`phase_gap_max` stands unmet in `signoff/pending` with 3.962 ns.
