@@ -19,7 +19,9 @@ $(COSIM): $(RTL)
 # Drawn core
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT := build/layout/ota.gds build/layout/caparray.gds
+CELLS := ota caparray capswitch subadc phasegen bias
+LAYOUT := $(CELLS:%=build/layout/%.gds)
+MERGED := $(filter-out build/extracted/caparray.merged.spice,$(CELLS:%=build/extracted/%.merged.spice))
 
 layout: $(LAYOUT)
 
@@ -32,7 +34,7 @@ build/layout/phasegen.gds: cells/phasegen.sp
 
 # Extracted leaves with their fingers merged for the macro benches
 # Each drawn leaf is extracted by its own configuration.
-extract: build/extracted/ota.merged.spice
+extract: $(MERGED)
 
 build/extracted/%.merged.spice: build/layout/%.gds scripts/merge_fingers.tcl
 	signoff extract signoff/$*.toml $*
@@ -51,7 +53,7 @@ MODEL_NAME ?= make model ramp at $(CORNER), $(RUN)
 plots: layout_plots circuit_plots model_plots
 
 layout_plots: $(LAYOUT)
-	for cell in ota caparray; do \
+	for cell in $(CELLS); do \
 	    QT_QPA_PLATFORM=offscreen klayout -zz -rd cell=$$cell -r scripts/plot_layout.py || exit 1; \
 	done
 
@@ -73,7 +75,7 @@ model_plots:
 	    linearity doc/model-linearity.png $(MODEL_LINEARITY)
 
 # Run one bench at one corner, then list the codes of a burst or wake run
-convert wake sleep gain gain_skew gain_cases ota ota_step bias phasegen subadc ron model: rtl $(LAYOUT) build/extracted/ota.merged.spice
+convert wake sleep gain gain_skew gain_cases ota ota_step bias phasegen subadc ron model: rtl $(LAYOUT) $(MERGED)
 	@status=0; \
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 || status=$$?; \
 	grep -hs -e '^level' -e '^agree ' build/signoff/leabit.sim.$@/spec/$@/$(CORNER)/post.log \
@@ -109,7 +111,7 @@ ramp:
 # nominal corner as well. Each run takes about half an hour of one core.
 SEEDS := 5
 
-seeds: rtl $(LAYOUT) build/extracted/ota.merged.spice
+seeds: rtl $(LAYOUT) $(MERGED)
 	@mkdir -p build
 	@status=0; \
 	/usr/bin/time -f "seeds: %U s user, %S s system, %e s wall" -o build/seeds.time \
