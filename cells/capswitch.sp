@@ -104,6 +104,21 @@ xr2pp o2p pr2b x2p vdd sg13_lv_pmos w=50u l=0.13u ng=5 $ matches the NMOS, so th
 xr2nn o2n pr2 x2n vss sg13_lv_nmos w=50u l=0.13u ng=5 $ 0.7 kohm at slow_cold, also in series with C3 and C4 as they sample
 xr2np o2n pr2b x2n vdd sg13_lv_pmos w=50u l=0.13u ng=5 $ matches the NMOS, so their injections partly cancel
 
+* Cancel the reset switches' own coupling
+* Each reset switch couples its OTA output to the summing node across its
+* strips (about 0.15 fF per um of width in the extraction), which adds to the
+* feedback capacitor, escapes averaging and cost 5.6 % of gain. An equal
+* switch held off from the opposite output cancels it for the differential
+* signal, and its leakage cancels that of the reset switch.
+xrt1pdn o1n vss x1p vss sg13_lv_nmos w=60u l=0.13u ng=6 $ strips of xrt1pn and xrs1pn together
+xrt1pdp o1n vdd x1p vdd sg13_lv_pmos w=60u l=0.13u ng=6 $ strips of xrt1pp and xrs1pp together
+xrt1ndn o1p vss x1n vss sg13_lv_nmos w=60u l=0.13u ng=6
+xrt1ndp o1p vdd x1n vdd sg13_lv_pmos w=60u l=0.13u ng=6
+xr2pdn o2n vss x2p vss sg13_lv_nmos w=50u l=0.13u ng=5 $ strips of xr2pn
+xr2pdp o2n vdd x2p vdd sg13_lv_pmos w=50u l=0.13u ng=5 $ strips of xr2pp
+xr2ndn o2p vss x2n vss sg13_lv_nmos w=50u l=0.13u ng=5
+xr2ndp o2p vdd x2n vdd sg13_lv_pmos w=50u l=0.13u ng=5
+
 * Decode the zero select
 xzp1 zero_mid dacp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ series pair, twice the inverter PMOS
 xzp2 dac_zero dacn zero_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1

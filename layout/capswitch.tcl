@@ -74,6 +74,10 @@ set devices {
     xts3pp   p 10 0.13 3 x2p psb c3pt
     xts4pp   p 10 0.13 3 x2p psb c4pt
     xr2pp    p 10 0.13 5 o2p pr2b x2p
+    xrt1pdn  n 10 0.13 6 o1n vss x1p
+    xrt1pdp  p 10 0.13 6 o1n vdd x1p
+    xr2pdn   n 10 0.13 5 o2n vss x2p
+    xr2pdp   p 10 0.13 5 o2n vdd x2p
     xzp1     p 2 0.13 1 zero_mid dacp vdd
     xzp2     p 2 0.13 1 dac_zero dacn zero_mid
     xzn1     n 0.5 0.13 1 dac_zero dacp vss
@@ -122,8 +126,8 @@ set rows {
         xrc2pmidn xrc2pnegn xrc2pposn xba3pn xbs3pn xbh4pn xbs4pn}}
     {mirrored u u {xrc1pposp xrc1pnegp xrc1pmidp xso1pp xfa1pp xin1pp xin2pp xfh2pp xso2pp
         xrc2pmidp xrc2pnegp xrc2pposp xba3pp xbs3pp xbh4pp xbs4pp}}
-    {mirrored d d {xr2pp xts4pp xth4pp xts3pp xta3pp xrs1pp xrt1pp
-        xrt1pn xrs1pn xta3pn xts3pn xth4pn xts4pn xr2pn}}
+    {mirrored d d {xr2pp xr2pdp xts4pp xth4pp xts3pp xta3pp xrs1pp xrt1pp xrt1pdp
+        xrt1pdn xrt1pn xrs1pn xta3pn xts3pn xth4pn xts4pn xr2pn xr2pdn}}
 }
 
 # Devices whose source is a summing node or a top plate too
@@ -160,20 +164,27 @@ set status [catch {
 
     foreach {p n} $pairs {
         set mirror($p) $n
+        set twin($n) $p
     }
     foreach {name type w l nf drain gate source} $devices {
         set device($name) [list $type $w $l $nf $drain $gate $source]
     }
 
     # Give a net its side and the name of its p-side twin
-    # The references swap between the halves but are shared lines.
+    # The references swap between the halves but are shared lines. A net of
+    # the other side (the cancelling switches' outputs) has a track of its own
+    # in each half.
     proc side_net {net half} {
-        global mirror
+        global mirror twin
         if {$net in {vrefp vrefn}} {
             if {$half eq "n"} {
                 set net [expr {$net eq "vrefp" ? "vrefn" : "vrefp"}]
             }
             return [list $net $net c]
+        }
+        if {[info exists twin($net)]} {
+            set actual [expr {$half eq "n" ? $twin($net) : $net}]
+            return [list $actual ${net}_cross$half c]
         }
         if {![info exists mirror($net)]} {
             return [list $net $net c]
@@ -191,7 +202,7 @@ set status [catch {
         if {![info exists cells($key)]} {
             set generator [expr {$type eq "n" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
             set cells($key) [magic::gencell_makecell $generator w $w l $l nf $nf m 1 \
-                guard 1 conn_gates 1 gate_ring 0 viagate 0 viasrc 0 viadrn 100 \
+                guard 1 conn_gates 1 gate_ring 0 viagate 0 viasrc 0 viadrn 0 \
                 topc 1 botc 1 full_metal 1 doports 0]
             if {[cellname list property $cells($key) FIXED_BBOX] eq ""} {
                 error "the generator drew no $key device"
@@ -268,6 +279,7 @@ set status [catch {
             set rail [expr {$type eq "n" ? "vss" : "vdd"}]
             set tap_side [expr {$tap eq "u" ? "t" : "b"}]
             foreach net [list $drain $source $gate $rail] side [list $drain_side $source_side $gate_side $tap_side] {
+                set net [lindex [side_net $net $half] 1]
                 set list [expr {$side eq "t" ? "top" : "bottom"}]
                 if {[lsearch [set $list] $net] < 0} {lappend $list $net}
             }
@@ -360,8 +372,9 @@ set status [catch {
 
     # Record a terminal on its track
     set reach [dict create]
-    proc reach_track {key x} {
-        global reach
+    proc reach_track {key x {net ""}} {
+        global reach key_nets
+        if {$net ne ""} {set key_nets($key) $net}
         if {![dict exists $reach $key]} {
             dict set reach $key [list $x $x]
         } else {
@@ -393,38 +406,27 @@ set status [catch {
         set hy [expr {$w / 2.0 + 0.59}]
         set rail [expr {$type eq "n" ? "vss" : "vdd"}]
 
-        # Drains on the generator's Metal2
-        lassign [side_net $drain $half] net canonical tag
-        for {set k 0} {$k <= $nf} {incr k 2} {
-            set xs [round5 [expr {$xc + ($k - $nf / 2.0) * $p}]]
-            set key "$row.$drain_side.$canonical"
+        # Drains and sources through a via at the strip end
+        # The strips carry no Metal2 along their length, which keeps the
+        # coupling across each switch low.
+        foreach net [list $drain $source] side [list $drain_side $source_side] first {0 1} {
+            lassign [side_net $net $half] net canonical tag
+            set key "$row.$side.$canonical"
             set yt [track $key $tag]
-            if {$drain_side eq "t"} {
-                rect metal2 [expr {$xs - 0.1}] [expr {$yc + $w / 2.0 - 0.1}] [expr {$xs + 0.1}] $yt
-            } else {
-                rect metal2 [expr {$xs - 0.1}] $yt [expr {$xs + 0.1}] [expr {$yc - $w / 2.0 + 0.1}]
+            for {set k $first} {$k <= $nf} {incr k 2} {
+                set xs [round5 [expr {$xc + ($k - $nf / 2.0) * $p}]]
+                if {$side eq "t"} {
+                    set ys [round5 [expr {$yc + $w / 2.0 - 0.24}]]
+                    rect metal2 [expr {$xs - 0.1}] $ys [expr {$xs + 0.1}] $yt
+                } else {
+                    set ys [round5 [expr {$yc - $w / 2.0 + 0.24}]]
+                    rect metal2 [expr {$xs - 0.1}] $yt [expr {$xs + 0.1}] $ys
+                }
+                via via1 $xs $ys 0.1
+                rect metal2 [expr {$xs - 0.15}] [expr {$ys - 0.1}] [expr {$xs + 0.15}] [expr {$ys + 0.1}]
+                via via2 $xs $yt
+                reach_track "$key.$tag" $xs $net
             }
-            via via2 $xs $yt
-            reach_track "$key.$tag" $xs
-        }
-
-        # Sources through a via at the strip end
-        lassign [side_net $source $half] net canonical tag
-        for {set k 1} {$k <= $nf} {incr k 2} {
-            set xs [round5 [expr {$xc + ($k - $nf / 2.0) * $p}]]
-            set key "$row.$source_side.$canonical"
-            set yt [track $key $tag]
-            if {$source_side eq "t"} {
-                set ys [round5 [expr {$yc + $w / 2.0 - 0.24}]]
-                rect metal2 [expr {$xs - 0.1}] $ys [expr {$xs + 0.1}] $yt
-            } else {
-                set ys [round5 [expr {$yc - $w / 2.0 + 0.24}]]
-                rect metal2 [expr {$xs - 0.1}] $yt [expr {$xs + 0.1}] $ys
-            }
-            via via1 $xs $ys 0.1
-            rect metal2 [expr {$xs - 0.15}] [expr {$ys - 0.1}] [expr {$xs + 0.15}] [expr {$ys + 0.1}]
-            via via2 $xs $yt
-            reach_track "$key.$tag" $xs
         }
 
         # Gate from the bar at a source strip
@@ -445,7 +447,7 @@ set status [catch {
         via via1 $xg $yg 0.1
         rect metal2 [expr {$xg - 0.15}] [expr {$yg - 0.1}] [expr {$xg + 0.15}] [expr {$yg + 0.1}]
         via via2 $xg $yt
-        reach_track "$key.$tag" $xg
+        reach_track "$key.$tag" $xg $net
 
         # Widen the other bar of a single finger for the Metal1 area rule
         if {$nf == 1} {
@@ -467,17 +469,13 @@ set status [catch {
         rect metal1 [expr {$xr - 0.15}] [expr {$yr - 0.15}] [expr {$xr + 0.15}] [expr {$yr + 0.15}]
         via via1 $xr $yr 0.1
         via via2 $xr $yt
-        reach_track "$key.c" $xr
+        reach_track "$key.c" $xr $rail
     }
 
     # Find each net's keys
     proc key_net {key} {
-        global mirror
-        lassign [split $key .] row side canonical tag
-        if {$tag eq "n"} {
-            return $mirror($canonical)
-        }
-        return $canonical
+        global key_nets
+        return $key_nets($key)
     }
     set netkeys [dict create]
     dict for {key span} $reach {
@@ -499,7 +497,8 @@ set status [catch {
                 set sum [expr {$sum + ($xmin + $xmax) / 2.0}]
             }
             set centre [expr {$sum / [llength $keys]}]
-            set tag [lindex [split [lindex $keys 0] .] 3]
+            set tags [lmap key $keys {lindex [split $key .] 3}]
+            set tag [expr {"p" in $tags ? "p" : ("n" in $tags ? "n" : "c")}]
             if {$tag eq "p"} {
                 lappend wanted_p [list $net $centre]
             } elseif {$tag eq "c"} {
@@ -598,8 +597,14 @@ set status [catch {
     # Raise the top plates and the OTA1 summing nodes to the array's pins
     # Each line climbs from its track on TopMetal2 and turns east on TopMetal1.
     puts "capswitch: wiring the top-plate lines to the east edge"
-    set pmos_end [lindex [lsearch -all -inline -index 1 [lindex $layout $summing_row] p] 6 2]
-    set nmos_start [lindex [lsearch -all -inline -index 1 [lindex $layout $summing_row] p] 7 2]
+    foreach entry [lsearch -all -inline -index 1 [lindex $layout $summing_row] p] {
+        lassign $entry name half xc
+        if {[lindex $device($name) 0] eq "p"} {
+            set pmos_end $xc
+        } elseif {![info exists nmos_start]} {
+            set nmos_start $xc
+        }
+    }
     set middle [round5 [expr {($pmos_end + $nmos_start) / 2.0}]]
     set riser_top [dict create]
     foreach {pin yarray} $top_pins {
