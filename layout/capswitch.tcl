@@ -661,6 +661,10 @@ set status [catch {
         via via5 $vss_x $y 0.31
     }
 
+    # Report where the array abuts
+    # The array's west edge lies 6.4 um west of its origin.
+    puts "capswitch: the array abuts the east edge with its origin at ([format %.2f [expr {$east + 6.4}]], [format %.2f $band_offset]) um"
+
     # Write the GDS
     select top cell
     puts "capswitch: [dict size $trunk_x] trunks, bounding box [box values]"
