@@ -110,9 +110,8 @@ foreach phase {a h} {
 # Rows from the bottom up: half, wiring, ring tap, devices
 # A mirrored row lists the p half from the west edge to the axis, and the n
 # half follows in reverse. Wiring u takes drains and the gate up and sources
-# down, d the opposite, and uu both channels up with the gate down. The plate
-# lines and the summing-node lines each have a channel to themselves, and no
-# gate or OTA output is wired into it.
+# down, and d the opposite. The plate lines and the summing-node lines each
+# have a channel to themselves, and no gate or OTA output is wired into it.
 set rows {
     {shared u d {xzn1 xzn2 xdac_a_pos_na xdac_a_pos_nb xdac_a_pos_in xdac_a_neg_na xdac_a_neg_nb
         xdac_a_neg_in xdac_a_mid_na xdac_a_mid_nb xdac_a_mid_in xdac_h_mid_in xdac_h_mid_nb
@@ -130,13 +129,14 @@ set rows {
         xrt1pdn xrt1pn xrs1pn xta3pn xts3pn xth4pn xts4pn xr2pn xr2pdn}}
 }
 
-# Devices whose source is a summing node or a top plate too
+# Devices whose drain and source are both summing nodes or top plates
+# Both go up, and the gate goes down.
 set both_up {xta3pn xth4pn xts3pn xts4pn xta3pp xth4pp xts3pp xts4pp}
 
 # Pins of layout/caparray.tcl in the array's own coordinates
-# The plate lines leave the east edge on the array's layers and heights, so
-# that the array can abut the east edge with its origin at the switch
-# network's own.
+# The plate lines leave the east edge on the array's layers and at its pin
+# heights, so that the array can abut the east edge at the offset that the
+# script prints.
 set bottom_pins {c3pb 4.2 c3nb 2.9 c4pb 1.6 c4nb 0.3 c1pb -1.0 c2pb -2.3 c1nb -3.6 c2nb -4.9}
 set top_pins {c3pt 77.1 c3nt 80.74 c4pt 88.02 c4nt 91.66 c1pt 98.94 c2pt 102.58 c1nt 106.22 c2nt 109.86}
 set top_shields {84.38 95.3}
