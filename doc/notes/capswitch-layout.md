@@ -72,9 +72,9 @@ opposite output cancels it (`capswitch-reset-coupling.md`).
 
 ## Results
 
-From `signoff extract` and `signoff run signoff/capswitch.toml` (extracted
-switch network, the OTAs, the array, the phase generator and the bias as
-schematics):
+From `signoff run signoff/capswitch.toml` at commit a32d9e3 (extracted
+switch network, with the OTAs, the array, the phase generator and the bias as
+schematics). The fault row gives the same three corners on the patched copy that the run builds.
 
 | Item | Result |
 |---|---|
@@ -82,3 +82,26 @@ schematics):
 | LVS | match |
 | Area (`capswitch.area_um2`) | 24,795 um2, 130.3 um by 190.4 um |
 | Wiring capacitance (`capswitch.wiring_fF`) | 2,165 fF |
+| `gain` at typical, slow_cold, fast_hot | 0.0042 %, 0.0231 %, 0.0999 % |
+| Planted fault `capswitch_ota1_output_by_summing_node` | 0.545 %, 0.523 %, 0.509 % |
+
+The plot `doc/capswitch-layout.png` is written by `scripts/plot_layout.py`
+from the GDS. In `signoff/leabit.toml` the macro benches simulate the
+network's extraction with its fingers merged
+(`build/extracted/capswitch.merged.spice`). On that configuration the `gain`
+bench at typical gave 0.0133 % where the schematic network gave 0.0531 %.
+
+## What failed
+
+- The reset switches couple their OTA output to the summing node across their
+  own strips, which cost 5.6 % of gain until equal switches held off from the
+  opposite output cancelled it (`capswitch-reset-coupling.md`).
+- The slow_cold gain run stopped with "timestep too small" at trtol 7
+  (`capswitch-slow-cold-timestep.md`).
+- A single finger's second gate bar was a Metal1 island of 0.08 um2 and failed
+  M1.d at 64 places. The script now widens that bar to 0.51 um by 0.21 um.
+- The first planted output line put 2.5 fF on x1n and 0.45 fF on x1p, which
+  moved the gain by only 0.22 % at typical (0.219 %) and slow_cold (0.226 %),
+  so the row did not see it. A coupling on one side of a differential stage
+  moves the gain by about half of its ratio to C1. The planted line now also
+  runs on Metal5 under the x1n lines, for about 6 fF.
