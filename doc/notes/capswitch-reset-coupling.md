@@ -35,6 +35,7 @@ Two changes were made:
 
 The extraction then gave 17.53 fF from o1p to x1p against 17.57 fF from o1n to
 x1p, and 14.62 fF from o2p to x2p against the same from o2n. The `gain` bench
-gave 0.0018 % at typical and 0.101 % at fast_hot on the extracted network.
+gave 0.0018 % at typical and 0.101 % at fast_hot on the extracted network,
+at the default trtol of 7 (`capswitch-slow-cold-timestep.md`).
 The cancelling switches add their junctions to each summing node, which
 lowers the feedback factors slightly.
