@@ -19,26 +19,28 @@ xres vdd vss vinp vinn o1p o1n o2p o2n vrefp vrefn vcm vbn vbnc vbp vbpc vcmfb
 xsub vdd vss vinp vinn o1p o1n ptrk ptrkb ph phb vrefp vrefn vcm strobe pd vbsa dh dl subadc
 
 * Wire loads between the blocks
-* Phase lines run about 150 um from phasegen across the switch array, bias
-* lines about 100 um to each OTA.
+* The drawn switch network carries the phase lines across itself, so each
+* phase line keeps about 60 um from the phase generator's pins to the
+* network's, and ptrk and ph run on to the sub-ADC's mux. Bias lines run about
+* 100 um to each OTA.
 xw_ptrk ptrk vss cparasitic c=15f
 xw_ptrkb ptrkb vss cparasitic c=15f
-xw_ptrke ptrke vss cparasitic c=15f
-xw_ptrkeb ptrkeb vss cparasitic c=15f
-xw_pa pa vss cparasitic c=15f
-xw_pab pab vss cparasitic c=15f
-xw_pae pae vss cparasitic c=15f
-xw_paeb paeb vss cparasitic c=15f
+xw_ptrke ptrke vss cparasitic c=8f
+xw_ptrkeb ptrkeb vss cparasitic c=8f
+xw_pa pa vss cparasitic c=8f
+xw_pab pab vss cparasitic c=8f
+xw_pae pae vss cparasitic c=8f
+xw_paeb paeb vss cparasitic c=8f
 xw_ph ph vss cparasitic c=15f
 xw_phb phb vss cparasitic c=15f
-xw_phe phe vss cparasitic c=15f
-xw_pheb pheb vss cparasitic c=15f
-xw_ps ps vss cparasitic c=15f
-xw_psb psb vss cparasitic c=15f
-xw_pse pse vss cparasitic c=15f
-xw_pseb pseb vss cparasitic c=15f
-xw_pr2 pr2 vss cparasitic c=15f
-xw_pr2b pr2b vss cparasitic c=15f
+xw_phe phe vss cparasitic c=8f
+xw_pheb pheb vss cparasitic c=8f
+xw_ps ps vss cparasitic c=8f
+xw_psb psb vss cparasitic c=8f
+xw_pse pse vss cparasitic c=8f
+xw_pseb pseb vss cparasitic c=8f
+xw_pr2 pr2 vss cparasitic c=8f
+xw_pr2b pr2b vss cparasitic c=8f
 xw_strobe strobe vss cparasitic c=10f
 xw_vbn vbn vss cparasitic c=20f
 xw_vbnc vbnc vss cparasitic c=20f

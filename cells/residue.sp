@@ -26,8 +26,9 @@ xdec_refn vrefn vss cap_cmim w=25u l=25u $ about 1 pF
 xdec_cm vcm vss cap_cmim w=25u l=25u $ about 1 pF
 
 * Load the long nets
-* The summing nodes are wired inside the drawn array, whose extraction carries
-* them. o1 also runs to the sub-ADC mux.
+* The summing nodes are wired inside the drawn array and switch network, whose
+* extractions carry them. The loads below stand for the OTA outputs' runs from
+* each OTA to the network's pins, and o1's on to the sub-ADC mux.
 xw_o1p o1p vss cparasitic c=30f
 xw_o1n o1n vss cparasitic c=30f
 xw_o2p o2p vss cparasitic c=25f

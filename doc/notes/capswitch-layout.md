@@ -83,7 +83,8 @@ schematics). The fault row gives the same three corners on the patched copy that
 | Area (`capswitch.area_um2`) | 24,795 um2, 130.3 um by 190.4 um |
 | Wiring capacitance (`capswitch.wiring_fF`) | 2,165 fF |
 | `gain` at typical, slow_cold, fast_hot | 0.0042 %, 0.0231 %, 0.0999 % |
-| Planted fault `capswitch_ota1_output_by_summing_node` | 0.545 %, 0.523 %, 0.509 % |
+| Planted fault `capswitch_ota1_output_by_summing_node`, about 2.5 fF | 0.219 %, 0.226 %, 0.145 %, escapes |
+| Planted fault `capswitch_ota1_output_strap_by_summing_node`, about 6 fF | 0.545 %, 0.523 %, 0.509 % |
 
 The plot `doc/capswitch-layout.png` is written by `scripts/plot_layout.py`
 from the GDS. In `signoff/leabit.toml` the macro benches simulate the
@@ -102,6 +103,7 @@ bench at typical gave 0.0133 % where the schematic network gave 0.0531 %.
   M1.d at 64 places. The script now widens that bar to 0.51 um by 0.21 um.
 - The first planted output line put 2.5 fF on x1n and 0.45 fF on x1p, which
   moved the gain by only 0.22 % at typical (0.219 %) and slow_cold (0.226 %),
-  so the row did not see it. A coupling on one side of a differential stage
-  moves the gain by about half of its ratio to C1. The planted line now also
-  runs on Metal5 under the x1n lines, for about 6 fF.
+  so the row did not see it, nor at fast_hot (0.145 %). A coupling on one side
+  of a differential stage moves the gain by about half of its ratio to C1. That
+  fault stays in as a listed miss, and a second one, the same line strapped on
+  Metal5 under the x1n lines for about 6 fF, is caught at every corner.
