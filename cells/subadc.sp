@@ -36,10 +36,11 @@ xp a onb y vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ pairs the NMOS near mid-rail
 .subckt sa_pre ip in rp rn yp yn vb pdb vdd vss
 xload_n vdd yn vss rppd w=0.5u l=95u $ 50 kohm, 0.5 V drop at 10 uA
 xload_p vdd yp vss rppd w=0.5u l=95u $ 50 kohm, 0.5 V drop at 10 uA
-xsig_p yn ip cs vss sg13_lv_nmos w=4u l=1u ng=1 $ near linear at 100 mV, large for offset
-xsig_n yp in cs vss sg13_lv_nmos w=4u l=1u ng=1 $ near linear at 100 mV, large for offset
-xref_n yn rn cr vss sg13_lv_nmos w=4u l=1u ng=1 $ matches the signal pair
-xref_p yp rp cr vss sg13_lv_nmos w=4u l=1u ng=1 $ matches the signal pair
+* The four inputs are drawn as two 2 um fingers each in a common centroid.
+xsig_p yn ip cs vss sg13_lv_nmos w=4u l=1u ng=2 $ near linear at 100 mV, large for offset
+xsig_n yp in cs vss sg13_lv_nmos w=4u l=1u ng=2 $ near linear at 100 mV, large for offset
+xref_n yn rn cr vss sg13_lv_nmos w=4u l=1u ng=2 $ matches the signal pair
+xref_p yp rp cr vss sg13_lv_nmos w=4u l=1u ng=2 $ matches the signal pair
 xtail_s cs vb ts vss sg13_lv_nmos w=8u l=2u ng=2 $ 10 uA, saturated down to 0.54 V of input common mode at slow_cold
 xtail_r cr vb ts vss sg13_lv_nmos w=8u l=2u ng=2 $ matches the signal tail
 xoff ts pdb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ 5 mV drop, leaks far less than the long tails at fast_hot
@@ -51,12 +52,13 @@ xoff ts pdb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ 5 mV drop, leaks far less t
 * gave about 5 mV of hysteresis.
 .subckt sa_latch ip in clk y vdd vss
 xtail ns clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ fast discharge for the decision time
-xin_p da ip ns vss sg13_lv_nmos w=2u l=0.2u ng=1 $ offset divided by the preamplifier gain
-xin_n db in ns vss sg13_lv_nmos w=2u l=0.2u ng=1 $ offset divided by the preamplifier gain
-xlat_na la lb da vss sg13_lv_nmos w=1u l=0.13u ng=1 $ regeneration speed
-xlat_nb lb la db vss sg13_lv_nmos w=1u l=0.13u ng=1 $ regeneration speed
-xlat_pa la lb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ restores the high side
-xlat_pb lb la vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ restores the high side
+* The pairs are drawn as two fingers each, interdigitated.
+xin_p da ip ns vss sg13_lv_nmos w=2u l=0.2u ng=2 $ offset divided by the preamplifier gain
+xin_n db in ns vss sg13_lv_nmos w=2u l=0.2u ng=2 $ offset divided by the preamplifier gain
+xlat_na la lb da vss sg13_lv_nmos w=1u l=0.13u ng=2 $ regeneration speed
+xlat_nb lb la db vss sg13_lv_nmos w=1u l=0.13u ng=2 $ regeneration speed
+xlat_pa la lb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2 $ restores the high side
+xlat_pb lb la vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2 $ restores the high side
 xrst_la la clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ precharge within the strobe gap
 xrst_lb lb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ precharge within the strobe gap
 xrst_da da clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ clears the memory of the last decision
