@@ -59,8 +59,8 @@ foreach side {h l} {
         lassign {tl th} rp rn
     }
     lappend devices \
-        x${side}load_n r 0.5 95   - 1 vdd - ${side}yn \
-        x${side}load_p r 0.5 95   - 1 vdd - ${side}yp \
+        x${side}load_n r 0.5 95   - 1 ${side}yn - vdd \
+        x${side}load_p r 0.5 95   - 1 ${side}yp - vdd \
         x${side}sig_p  n 2   1    1 2 ${side}yn sp ${side}cs \
         x${side}sig_n  n 2   1    1 2 ${side}yp sn ${side}cs \
         x${side}ref_n  n 2   1    1 2 ${side}yn $rn ${side}cr \
@@ -98,33 +98,37 @@ foreach side {h l} {
 }
 
 # Rows from the bottom up
-# Each preamplifier's four inputs are split in two and placed A B C D D C B A,
-# so every pair shares one centroid. Latch pairs are interdigitated A B B A.
-# The ladder units stand in one row between dummies, and the preamplifier
-# loads stand beside them between dummies of their own width.
+# The resistors stand at the bottom with the preamplifier outputs and the ladder
+# taps at their upper ends, so those nets stay short and run clear of the latch
+# and clock lines above. The ladder units stand in one row between dummies, and
+# the preamplifier loads beside them between dummies of their own width. Each
+# preamplifier's four inputs are split in two and placed A B C D D C B A, so
+# every pair shares one centroid. Latch pairs are interdigitated A B B A.
 set rows {
-    {xhsig_p.0 xhref_n.0 xhsig_n.0 xhref_p.0 xhref_p.1 xhsig_n.1 xhref_n.1 xhsig_p.1}
-    {xlsig_p.0 xlref_n.0 xlsig_n.0 xlref_p.0 xlref_p.1 xlsig_n.1 xlref_n.1 xlsig_p.1}
+    {xdd.0 xhload_n.0 xhload_p.0 xdl.0 xlad_1.0 xlad_2.0 xlad_3.0 xlad_4.0
+     xlad_5.0 xlad_6.0 xlad_7.0 xlad_8.0 xdl.1 xlload_p.0 xlload_n.0 xdd.1}
     {xhtail_s.0 xhtail_r.0 xhtail_r.1 xhtail_s.1 xhoff.0 xloff.0
      xltail_s.0 xltail_r.0 xltail_r.1 xltail_s.1}
+    {xhsig_p.0 xhref_n.0 xhsig_n.0 xhref_p.0 xhref_p.1 xhsig_n.1 xhref_n.1 xhsig_p.1}
+    {xlsig_p.0 xlref_n.0 xlsig_n.0 xlref_p.0 xlref_p.1 xlsig_n.1 xlref_n.1 xlsig_p.1}
     {xhin_p.0 xhin_n.0 xhin_n.1 xhin_p.1 xhtail.0 xltail.0 xlin_p.0 xlin_n.0 xlin_n.1 xlin_p.1}
     {xhlat_na.0 xhlat_nb.0 xhlat_nb.1 xhlat_na.1 xhset_n.0 xhrst_n.0
      xlrst_n.0 xlset_n.0 xllat_na.0 xllat_nb.0 xllat_nb.1 xllat_na.1}
     {xhq_na.0 xhq_nb.0 xhqb_na.0 xhqb_nb.0 xhout_n.0 xhdum_n.0
+     xpdb_n.0 xclkb_na.0 xclkb_nb.0 xclk_n.0 xlad_bot.0
      xldum_n.0 xlout_n.0 xlqb_nb.0 xlqb_na.0 xlq_nb.0 xlq_na.0}
-    {xmux_vpn.0 xmux_opn.0 xpdb_n.0 xclkb_na.0 xclkb_nb.0 xclk_n.0 xlad_bot.0 xmux_onn.0 xmux_vnn.0}
-    {xmux_vpp.0 xmux_opp.0 xpdb_p.0 xclkb_pa.0 xclkb_pb.0 xclk_p.0 xlad_top.0 xmux_onp.0 xmux_vnp.0}
+    {xmux_vpn.0 xmux_opn.0 xmux_onn.0 xmux_vnn.0}
+    {xmux_vpp.0 xmux_opp.0 xmux_onp.0 xmux_vnp.0}
     {xhq_pa.0 xhq_pb.0 xhqb_pa.0 xhqb_pb.0 xhout_p.0 xhdum_p.0
+     xpdb_p.0 xclkb_pa.0 xclkb_pb.0 xclk_p.0 xlad_top.0
      xldum_p.0 xlout_p.0 xlqb_pb.0 xlqb_pa.0 xlq_pb.0 xlq_pa.0}
     {xhlat_pa.0 xhlat_pb.0 xhlat_pb.1 xhlat_pa.1 xhset_p.0 xhrst_p.0
      xlrst_p.0 xlset_p.0 xllat_pa.0 xllat_pb.0 xllat_pb.1 xllat_pa.1}
     {xhrst_la.0 xhrst_lb.0 xhrst_da.0 xhrst_db.0 xlrst_db.0 xlrst_da.0 xlrst_lb.0 xlrst_la.0}
-    {xdd.0 xhload_n.0 xhload_p.0 xdl.0 xlad_1.0 xlad_2.0 xlad_3.0 xlad_4.0
-     xlad_5.0 xlad_6.0 xlad_7.0 xlad_8.0 xdl.1 xlload_p.0 xlload_n.0 xdd.1}
 }
 
 # Tap capacitors: name width top-plate bottom-plate
-# They sit over the ladder, the th one on the side of its tap.
+# They sit under the ladder, the th one on the side of its tap.
 set capacitors {
     xdec_th 16 th vss
     xdec_tl 16 tl vss
@@ -145,6 +149,7 @@ set status [catch {
     snap internal
     box values 0 0 0 0
 
+    set tracks {}
     foreach {name type w l nf count drain gate source} $devices {
         set device($name) [list $type $w $l $nf $drain $gate $source]
     }
@@ -218,11 +223,89 @@ set status [catch {
         return [list [lsort $top] [lsort $bottom]]
     }
 
+    # Find a channel track and widen the reach of a net on it
+    # Drains and the gate leave upwards on M2 to the M3 tracks above the row, and
+    # sources and the ring tap leave downwards to the tracks below.
+    proc track {row side net} {
+        global tracks
+        return [dict get $tracks "$row.$side.$net"]
+    }
+
+    set reach [dict create]
+    proc reach_track {key x} {
+        global reach
+        if {![dict exists $reach $key]} {
+            dict set reach $key [list $x $x]
+        } else {
+            lassign [dict get $reach $key] xmin xmax
+            if {$x < $xmin} {set xmin $x}
+            if {$x > $xmax} {set xmax $x}
+            dict set reach $key [list $xmin $xmax]
+        }
+    }
+
+    # Place the capacitors in a row under the devices
+    puts "subadc: placing the capacitors"
+    set capnets {}
+    foreach {name size top bottom} $capacitors {
+        foreach net [list $top $bottom] {
+            if {[lsearch $capnets $net] < 0} {lappend capnets $net}
+        }
+    }
+    set capnets [lsort $capnets]
+    set caprow -1
+    set capwidth 0.0
+    set capheight 0.0
+    foreach {name size top bottom} $capacitors {
+        set capwidth [expr {$capwidth + $size + 1.2 + 3.0}]
+        set capheight [expr {max($capheight, $size + 1.2)}]
+    }
+    set ypad [round5 [expr {$capheight + 1.3}]]
+    set k 0
+    foreach net $capnets {
+        dict set tracks "$caprow.t.$net" [round5 [expr {$ypad + 1.5 + $k * $pitch}]]
+        incr k
+    }
+    set x [round5 [expr {($widest - $capwidth + 3.0) / 2.0}]]
+    set stubs {}
+    foreach {name size top bottom} $capacitors {
+        set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size guard 0 doports 0]
+        if {[cellname list property $cell FIXED_BBOX] eq ""} {
+            error "the generator drew no $name capacitor"
+        }
+        set half [expr {$size / 2.0 + 0.6}]
+        set xc [round5 [expr {$x + $half}]]
+        set yc [round5 $half]
+        box values ${xc}um ${yc}um ${xc}um ${yc}um
+        getcell $cell child 0 0
+
+        # Bring the top plate up on TopMetal1 to a TopVia1 pad
+        rect metal6 [expr {$xc - 0.9}] $yc [expr {$xc + 0.9}] [expr {$ypad + 0.82}]
+        via via5 $xc $ypad 0.31
+        via metal5 $xc $ypad 0.5
+        via via4 $xc $ypad
+        set yt [track $caprow t $top]
+        rect metal4 [expr {$xc - 0.15}] $ypad [expr {$xc + 0.15}] $yt
+        via via3 $xc $yt
+        reach_track "$caprow.t.$top" $xc
+
+        # Tab the bottom plate out on Metal5
+        set xb [round5 [expr {$xc + $half - 0.6}]]
+        rect metal5 [expr {$xb - 0.3}] [expr {$yc + $half - 0.1}] [expr {$xb + 0.3}] [expr {$ypad + 0.3}]
+        via via4 $xb $ypad
+        set yb [track $caprow t $bottom]
+        rect metal4 [expr {$xb - 0.15}] $ypad [expr {$xb + 0.15}] $yb
+        via via3 $xb $yb
+        reach_track "$caprow.t.$bottom" $xb
+        lappend stubs $xc $xb
+        set x [expr {$x + 2 * $half + 3.0}]
+    }
+    set ycaps [expr {$ypad + 1.5 + [llength $capnets] * $pitch + 1.5}]
+
     # Place the rows with their channel tracks
     puts "subadc: placing [llength $rows] rows of devices"
-    set tracks {}
     set placed {}
-    set y 0.0
+    set y $ycaps
     set x0 0.0
     set index 0
     foreach row $rows {
@@ -263,26 +346,6 @@ set status [catch {
     set ytopmost $y
 
     # Wire each device to its tracks
-    # Drains and the gate leave upwards on M2 to the M3 tracks above the row, and
-    # sources and the ring tap leave downwards to the tracks below.
-    proc track {row side net} {
-        global tracks
-        return [dict get $tracks "$row.$side.$net"]
-    }
-
-    set reach [dict create]
-    proc reach_track {key x} {
-        global reach
-        if {![dict exists $reach $key]} {
-            dict set reach $key [list $x $x]
-        } else {
-            lassign [dict get $reach $key] xmin xmax
-            if {$x < $xmin} {set xmin $x}
-            if {$x > $xmax} {set xmax $x}
-            dict set reach $key [list $xmin $xmax]
-        }
-    }
-
     puts "subadc: wiring [llength $placed] device instances"
     foreach entry $placed {
         lassign $entry row item type w l nf xc yc drain gate source
@@ -353,65 +416,11 @@ set status [catch {
         reach_track "$row.b.$rail" $xr
     }
 
-    # Place the capacitors in a row above the devices
-    puts "subadc: placing the capacitors"
-    set capnets {}
-    foreach {name size top bottom} $capacitors {
-        foreach net [list $top $bottom] {
-            if {[lsearch $capnets $net] < 0} {lappend capnets $net}
-        }
-    }
-    set capnets [lsort $capnets]
-    set caprow [llength $rows]
-    set ycap [expr {$ytopmost + [llength $capnets] * $pitch + 0.6}]
-    set k 0
-    foreach net $capnets {
-        dict set tracks "$caprow.b.$net" [round5 [expr {$ycap - 0.9 - $k * $pitch}]]
-        incr k
-    }
-    set capwidth 0.0
-    foreach {name size top bottom} $capacitors {
-        set capwidth [expr {$capwidth + $size + 1.2 + 3.0}]
-    }
-    set x [round5 [expr {$x0 + ($widest - $capwidth + 3.0) / 2.0}]]
-    set stubs {}
-    foreach {name size top bottom} $capacitors {
-        set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size guard 0 doports 0]
-        if {[cellname list property $cell FIXED_BBOX] eq ""} {
-            error "the generator drew no $name capacitor"
-        }
-        set half [expr {$size / 2.0 + 0.6}]
-        set xc [round5 [expr {$x + $half}]]
-        set yc [round5 [expr {$ycap + 2.5 + $half}]]
-        box values ${xc}um ${yc}um ${xc}um ${yc}um
-        getcell $cell child 0 0
-
-        # Bring the top plate down on TopMetal1 to a TopVia1 pad
-        set ypad [round5 [expr {$yc - $half - 1.3}]]
-        rect metal6 [expr {$xc - 0.9}] [expr {$ypad - 0.82}] [expr {$xc + 0.9}] $yc
-        via via5 $xc $ypad 0.31
-        via metal5 $xc $ypad 0.5
-        via via4 $xc $ypad
-        set yt [track $caprow b $top]
-        rect metal4 [expr {$xc - 0.15}] $yt [expr {$xc + 0.15}] $ypad
-        via via3 $xc $yt
-        reach_track "$caprow.b.$top" $xc
-
-        # Tab the bottom plate out on Metal5
-        set xb [round5 [expr {$xc + $half - 0.6}]]
-        rect metal5 [expr {$xb - 0.3}] [expr {$ypad - 0.3}] [expr {$xb + 0.3}] [expr {$yc - $half + 0.1}]
-        via via4 $xb $ypad
-        set yb [track $caprow b $bottom]
-        rect metal4 [expr {$xb - 0.15}] $yb [expr {$xb + 0.15}] $ypad
-        via via3 $xb $yb
-        reach_track "$caprow.b.$bottom" $xb
-        lappend stubs $xc $xb
-        set x [expr {$x + 2 * $half + 3.0}]
-    }
-
     # Give every net that leaves a row, and every port, an M4 trunk
     # Each trunk runs over the devices near the middle of its terminals, which
-    # keeps the tracks short, and keeps clear of the capacitor stubs.
+    # keeps the tracks short. Trunks stand two track pitches apart to keep their
+    # coupling low, and two trunks share a slot only where their spans leave a
+    # gap, and never where a capacitor stub runs.
     set rownets [dict create]
     dict for {key span} $reach {
         lassign [split $key .] row side net
@@ -421,27 +430,47 @@ set status [catch {
     dict for {net keys} $rownets {
         if {[llength $keys] > 1 || [lsearch $ports $net] >= 0} {
             set sum 0.0
+            set ylow 1e9
+            set yhigh -1e9
             foreach key $keys {
                 lassign [dict get $reach $key] xmin xmax
                 set sum [expr {$sum + ($xmin + $xmax) / 2.0}]
+                set yt [dict get $tracks $key]
+                set ylow [expr {min($ylow, $yt)}]
+                set yhigh [expr {max($yhigh, $yt)}]
             }
-            lappend wanted [list $net [expr {$sum / [llength $keys]}]]
+            lappend wanted [list $net [expr {$sum / [llength $keys]}] $ylow $yhigh]
         }
     }
-    set taken {}
+    set spacing [expr {2 * $pitch}]
+    set taken [dict create]
     foreach x $stubs {
-        lappend taken [expr {int(floor($x / $pitch))}] [expr {int(ceil($x / $pitch))}]
+        foreach slot [list [expr {int(floor($x / $spacing))}] [expr {int(ceil($x / $spacing))}]] {
+            dict lappend taken $slot [list -1e9 $ycaps]
+        }
     }
     set trunkx [dict create]
     foreach item [lsort -real -index 1 $wanted] {
-        lassign $item net x
-        set slot [expr {round($x / $pitch)}]
+        lassign $item net x ylow yhigh
+        set low [expr {$ylow - 1.5}]
+        set high [expr {$yhigh + 2.5}]
+        set slot [expr {round($x / $spacing)}]
         for {set step 0} {1} {incr step} {
             set try [expr {$step % 2 ? $slot + ($step + 1) / 2 : $slot - $step / 2}]
-            if {[lsearch $taken $try] < 0} break
+            set free 1
+            if {[dict exists $taken $try]} {
+                foreach span [dict get $taken $try] {
+                    lassign $span a b
+                    if {$low < $b && $high > $a} {
+                        set free 0
+                        break
+                    }
+                }
+            }
+            if {$free} break
         }
-        lappend taken $try
-        dict set trunkx $net [round5 [expr {$try * $pitch}]]
+        dict lappend taken $try [list $low $high]
+        dict set trunkx $net [round5 [expr {$try * $spacing}]]
     }
     set trunknets [lsort [dict keys $trunkx]]
 
