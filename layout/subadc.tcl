@@ -47,8 +47,8 @@ set devices {
     xlad_4   r 1   95   - 1 th - l4
     xlad_5   r 1   95   - 1 tl - l4
     xlad_6   r 1   95   - 1 tl - l6
-    xlad_7   r 1   95   - 1 l7 - l6
-    xlad_8   r 1   95   - 1 l7 - l8
+    xlad_7   r 1   95   - 1 l6 - l7
+    xlad_8   r 1   95   - 1 l8 - l7
     xdl      r 1   95   - 2 vss - vss
     xdd      r 0.5 95   - 2 vss - vss
 }
@@ -99,32 +99,35 @@ foreach side {h l} {
 
 # Rows from the bottom up
 # The resistors stand at the bottom with the preamplifier outputs and the ladder
-# taps at their upper ends, so those nets stay short and run clear of the latch
-# and clock lines above. The ladder units stand in one row between dummies, and
-# the preamplifier loads beside them between dummies of their own width. Each
-# preamplifier's four inputs are split in two and placed A B C D D C B A, so
-# every pair shares one centroid. Latch pairs are interdigitated A B B A.
+# taps at their upper ends, and the input mux sits right over the preamplifiers,
+# so those nets stay short and run clear of the latch and clock lines above.
+# The ladder units stand in one row between dummies, and the preamplifier loads
+# beside them between dummies of their own width. Each preamplifier's four
+# inputs are split in two and placed A B C D D C B A, so every pair shares one
+# centroid. Latch pairs are interdigitated A B B A, with
+# the reset devices of their nodes at both ends, so the latch nodes stay within
+# two rows. The ladder switches sit next to the ladder, and rows may hold NMOS
+# and PMOS alike, since every device has its own ring.
 set rows {
     {xdd.0 xhload_n.0 xhload_p.0 xdl.0 xlad_1.0 xlad_2.0 xlad_3.0 xlad_4.0
      xlad_5.0 xlad_6.0 xlad_7.0 xlad_8.0 xdl.1 xlload_p.0 xlload_n.0 xdd.1}
-    {xhtail_s.0 xhtail_r.0 xhtail_r.1 xhtail_s.1 xhoff.0 xloff.0
-     xltail_s.0 xltail_r.0 xltail_r.1 xltail_s.1}
+    {xlad_top.0 xhtail_s.0 xhtail_r.0 xhtail_r.1 xhtail_s.1 xhoff.0 xloff.0
+     xltail_s.0 xltail_r.0 xltail_r.1 xltail_s.1 xlad_bot.0}
     {xhsig_p.0 xhref_n.0 xhsig_n.0 xhref_p.0 xhref_p.1 xhsig_n.1 xhref_n.1 xhsig_p.1}
     {xlsig_p.0 xlref_n.0 xlsig_n.0 xlref_p.0 xlref_p.1 xlsig_n.1 xlref_n.1 xlsig_p.1}
-    {xhin_p.0 xhin_n.0 xhin_n.1 xhin_p.1 xhtail.0 xltail.0 xlin_p.0 xlin_n.0 xlin_n.1 xlin_p.1}
-    {xhlat_na.0 xhlat_nb.0 xhlat_nb.1 xhlat_na.1 xhset_n.0 xhrst_n.0
-     xlrst_n.0 xlset_n.0 xllat_na.0 xllat_nb.0 xllat_nb.1 xllat_na.1}
-    {xhq_na.0 xhq_nb.0 xhqb_na.0 xhqb_nb.0 xhout_n.0 xhdum_n.0
-     xpdb_n.0 xclkb_na.0 xclkb_nb.0 xclk_n.0 xlad_bot.0
-     xldum_n.0 xlout_n.0 xlqb_nb.0 xlqb_na.0 xlq_nb.0 xlq_na.0}
     {xmux_vpn.0 xmux_opn.0 xmux_onn.0 xmux_vnn.0}
     {xmux_vpp.0 xmux_opp.0 xmux_onp.0 xmux_vnp.0}
-    {xhq_pa.0 xhq_pb.0 xhqb_pa.0 xhqb_pb.0 xhout_p.0 xhdum_p.0
-     xpdb_p.0 xclkb_pa.0 xclkb_pb.0 xclk_p.0 xlad_top.0
-     xldum_p.0 xlout_p.0 xlqb_pb.0 xlqb_pa.0 xlq_pb.0 xlq_pa.0}
-    {xhlat_pa.0 xhlat_pb.0 xhlat_pb.1 xhlat_pa.1 xhset_p.0 xhrst_p.0
-     xlrst_p.0 xlset_p.0 xllat_pa.0 xllat_pb.0 xllat_pb.1 xllat_pa.1}
-    {xhrst_la.0 xhrst_lb.0 xhrst_da.0 xhrst_db.0 xlrst_db.0 xlrst_da.0 xlrst_lb.0 xlrst_la.0}
+    {xhin_p.0 xhin_n.0 xhin_n.1 xhin_p.1 xhtail.0 xltail.0 xlin_p.0 xlin_n.0 xlin_n.1 xlin_p.1}
+    {xhrst_da.0 xhlat_na.0 xhlat_nb.0 xhlat_nb.1 xhlat_na.1 xhrst_db.0
+     xlrst_da.0 xllat_na.0 xllat_nb.0 xllat_nb.1 xllat_na.1 xlrst_db.0}
+    {xhrst_la.0 xhlat_pa.0 xhlat_pb.0 xhlat_pb.1 xhlat_pa.1 xhrst_lb.0
+     xlrst_la.0 xllat_pa.0 xllat_pb.0 xllat_pb.1 xllat_pa.1 xlrst_lb.0}
+    {xhset_n.0 xhrst_n.0 xhq_na.0 xhq_nb.0 xhqb_na.0 xhqb_nb.0 xhout_n.0 xhdum_n.0
+     xpdb_n.0 xclkb_na.0 xclkb_nb.0 xclk_n.0
+     xldum_n.0 xlout_n.0 xlqb_nb.0 xlqb_na.0 xlq_nb.0 xlq_na.0 xlrst_n.0 xlset_n.0}
+    {xhset_p.0 xhrst_p.0 xhq_pa.0 xhq_pb.0 xhqb_pa.0 xhqb_pb.0 xhout_p.0 xhdum_p.0
+     xpdb_p.0 xclkb_pa.0 xclkb_pb.0 xclk_p.0
+     xldum_p.0 xlout_p.0 xlqb_pb.0 xlqb_pa.0 xlq_pb.0 xlq_pa.0 xlrst_p.0 xlset_p.0}
 }
 
 # Tap capacitors: name width top-plate bottom-plate
@@ -164,6 +167,14 @@ set status [catch {
         return [list [expr {$nf * $p / 2.0 + 0.51}] [expr {$w / 2.0 + 0.59}]]
     }
 
+    # Keep an n-well ring clear of a substrate ring beside it
+    proc well_gap {last type} {
+        if {$last ne "" && $last ne $type && "r" ni [list $last $type]} {
+            return 0.8
+        }
+        return 0.0
+    }
+
     # Generate each device cell once
     proc device_cell {type w l nf} {
         global cells
@@ -192,11 +203,13 @@ set status [catch {
     foreach row $rows {
         set height 0.0
         set width 0.0
+        set last ""
         foreach item $row {
             lassign [split $item .] name part
             lassign $device($name) type w l nf
             lassign [half_size $type $w $l $nf] hx hy
-            set width [expr {$width + 2 * $hx + $gap}]
+            set width [expr {$width + 2 * $hx + $gap + [well_gap $last $type]}]
+            set last $type
             if {$hy > $height} {set height $hy}
         }
         lappend rowinfo [list $index $height $width]
@@ -329,10 +342,13 @@ set status [catch {
 
         # Centre the row on the widest one
         set x [round5 [expr {$x0 + ($widest - $width) / 2.0}]]
+        set last ""
         foreach item $row {
             lassign [split $item .] name part
             lassign $device($name) type w l nf drain gate source
             lassign [half_size $type $w $l $nf] hx hy
+            set x [expr {$x + [well_gap $last $type]}]
+            set last $type
             set xc [round5 [expr {$x + $hx}]]
             set cell [device_cell $type $w $l $nf]
             box values ${xc}um ${ycentre}um ${xc}um ${ycentre}um
