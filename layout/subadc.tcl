@@ -218,6 +218,9 @@ set status [catch {
     }
 
     # List the nets of the channels above and below a row
+    # The clock takes the track nearest the devices, with two empty tracks
+    # between it and the latch nodes, because a fF of coupling to one side of a
+    # latch moved its threshold by several mV.
     proc row_nets {row} {
         global device
         set top {}
@@ -233,7 +236,12 @@ set status [catch {
             if {[lsearch $bottom $source] < 0} {lappend bottom $source}
             if {[lsearch $bottom $rail] < 0} {lappend bottom $rail}
         }
-        return [list [lsort $top] [lsort $bottom]]
+        set top [lsort $top]
+        set index [lsearch $top clk]
+        if {$index >= 0} {
+            set top [linsert [lreplace $top $index $index] 0 clk "" ""]
+        }
+        return [list $top [lsort $bottom]]
     }
 
     # Find a channel track and widen the reach of a net on it
@@ -336,7 +344,9 @@ set status [catch {
         set ytop [expr {$ycentre + $height + 0.5}]
         set k 0
         foreach net $topnets {
-            dict set tracks "$index.t.$net" [round5 [expr {$ytop + 0.9 + $k * $pitch}]]
+            if {$net ne ""} {
+                dict set tracks "$index.t.$net" [round5 [expr {$ytop + 0.9 + $k * $pitch}]]
+            }
             incr k
         }
 
