@@ -69,3 +69,31 @@ the extracted thresholds move from the schematic. `subadc-layout-coupling.md`
 gives the floorplans that failed, and `subadc-layout-drc.md` the rule failures.
 
 ## Results
+From `signoff run signoff/subadc.toml`, which ended in SIGNOFF PASS
+(extracted sub-ADC, bias as schematic):
+
+| Item | Result |
+|---|---|
+| DRC, kit KLayout decks | no violation |
+| LVS | match |
+| Area (`subadc.area_um2`) | 13,068 um2, about 43 um by 304 um |
+| Wiring capacitance (`subadc.wiring_fF`) | 959 fF |
+| `subadc_threshold`, worst of 18 figures at three corners | 9.0 mV (fast_hot) |
+
+The `subadc` bench gives these figures on the extraction and, at typical, on
+the schematic (`signoff sim signoff/leabit.toml subadc` before the sub-ADC's
+layout was listed there):
+
+| Corner | Source | thr_hi_mv | thr_lo_mv | th_error_mv, worst | t_decide_ns |
+|---|---|---|---|---|---|
+| typical | schematic | +99.0 | -99.0 | 3.0 | 0.61 |
+| typical | extracted | +97.0 | -105.0 | 7.0 | 13.5 |
+| slow_cold | extracted | +99.0 | -97.0 | 5.0 | 625.4 |
+| fast_hot | extracted | +97.0 | -107.0 | 9.0 | 581.9 |
+
+The thresholds of the extraction sit close enough to one of the bench's 5 mV
+decision levels that a decision goes the wrong way, and `t_decide_ns` then gives
+the time to a later edge. The extracted sub-ADC therefore misses the project's
+`comparator_decision` row, which stands in `signoff/pending`
+(`subadc-layout-coupling.md`). The merged netlist gives the same thresholds as
+Magic's netlist at typical (`signoff sim signoff/leabit.toml subadc`).
