@@ -24,9 +24,12 @@ OTA's rework for its booster loops and fold sources and label each figure as
 extracted or schematic. The notes `gain-chain-strobe-timestep`,
 `gain-read-before-edge` and `gain-chained-charge-terms` come from the chained
 gain deck, and `bias-startup-fault-escape` from a CI run and a fault copy,
-all on the extracted OTA and array. The notes
+all on the extracted OTA and array. The notes `subadc-layout`,
+`subadc-layout-coupling` and `subadc-layout-drc` come from the drawn sub-ADC
+and label each figure as extracted or schematic. The notes
 `model-parameter-parser` and `logic-ramp-margin` come from Icarus runs of the
 model and the logic bench and give no circuit figure. Every figure in the other notes comes from schematics
-(the sub-ADC and phase generator benches hold no drawn block,
+(the sub-ADC notes other than these three were written before the sub-ADC
+was drawn, the phase generator bench holds no drawn block,
 `ota-sink-level-startup` says so of its figures, and the other notes were
 written before the OTA and the array were drawn).
