@@ -217,6 +217,16 @@ set status [catch {
         incr index
     }
 
+    # Exchange two nets in a track list
+    proc swap_pair {nets first second} {
+        set a [lsearch $nets $first]
+        set b [lsearch $nets $second]
+        if {$a < 0 || $b < 0} {
+            return $nets
+        }
+        return [lreplace [lreplace $nets $a $a $second] $b $b $first]
+    }
+
     # List the nets of the channels above and below a row
     # The clock takes the track nearest the devices, with two empty tracks
     # between it and the latch nodes, because a fF of coupling to one side of a
@@ -237,6 +247,12 @@ set status [catch {
             if {[lsearch $bottom $rail] < 0} {lappend bottom $rail}
         }
         set top [lsort $top]
+        if {[lsearch $row xhsig_p.0] >= 0 || [lsearch $row xlsig_p.0] >= 0} {
+            set top [swap_pair [swap_pair $top hyn hyp] lyn lyp]
+        }
+        if {[lsearch $row xhin_p.0] >= 0} {
+            set top [swap_pair [swap_pair $top hda hdb] lda ldb]
+        }
         set index [lsearch $top clk]
         if {$index >= 0} {
             set top [linsert [lreplace $top $index $index] 0 clk "" ""]
