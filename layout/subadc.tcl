@@ -247,12 +247,18 @@ set status [catch {
             if {[lsearch $bottom $rail] < 0} {lappend bottom $rail}
         }
         set top [lsort $top]
+
+        # Swap the output and drain pairs in the input rows
+        # In sorted order the extraction gave yhn 0.35 fF more coupling to db
+        # than yhp to da, and the swap balances it.
         if {[lsearch $row xhsig_p.0] >= 0 || [lsearch $row xlsig_p.0] >= 0} {
             set top [swap_pair [swap_pair $top hyn hyp] lyn lyp]
         }
         if {[lsearch $row xhin_p.0] >= 0} {
             set top [swap_pair [swap_pair $top hda hdb] lda ldb]
         }
+
+        # Give the clock the track nearest the devices
         set index [lsearch $top clk]
         if {$index >= 0} {
             set top [linsert [lreplace $top $index $index] 0 clk "" ""]
