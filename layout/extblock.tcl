@@ -1,11 +1,6 @@
 # EXTBlock over rppd resistors
 
-# Magic writes the kit's rppd without its EXTBlock layer (111/0), which the
-# kit's DRC needs 0.18 um around the resistor's poly. This adds one rectangle to
-# every resistor cell of a written GDS: the bounding box of its GatPoly (5/0)
-# and PolyRes (128/0), grown by 0.18 um.
-
-# Read one record: type, data type and data
+# Split a GDS stream into records of type, data type and data
 proc gds_records {data} {
     set records {}
     set offset 0
@@ -22,6 +17,7 @@ proc gds_records {data} {
     return $records
 }
 
+# Pack one record
 proc gds_record {type kind body} {
     return "[binary format Sucucu [expr {[string length $body] + 4}] $type $kind]$body"
 }
@@ -36,6 +32,11 @@ proc gds_real {bytes} {
     return [expr {$sign * $mantissa / pow(2, 56) * pow(16, $exponent)}]
 }
 
+# Add EXTBlock to every resistor cell of a GDS
+# Magic writes the kit's rppd without its EXTBlock layer (111/0), which the
+# kit's DRC needs 0.18 um around the resistor's poly. Each cell whose name
+# starts with prefix gets the bounding box of its GatPoly (5/0) and PolyRes
+# (128/0), grown by 0.18 um.
 proc add_extblock {path prefix} {
     set handle [open $path rb]
     set data [read $handle]

@@ -32,24 +32,30 @@ The input mux rows now sit right above the preamplifier inputs, below the latch
 rows, so sp and sn end before the clock lines begin, and the extraction gives
 them no coupling to clk, strobe or a latch node. That alone (a drawing that was
 not committed) left the thresholds at +121.0 mV and -105.0 mV at typical
-(th_error_mv of 23.0 mV), because each latch pair, its reset devices and
-its gates still spread over five rows, so the la, lb, da and db trunks ran
-beside each other and beside clk (4.4 fF from lb to each of da and db in the h
-latch, against 0.3 fF and 1.5 fF from la).
+(th_error_mv of 23.0 mV), because each latch pair, its reset devices and its
+gates still spread over five rows, so the la, lb, da and db trunks ran beside
+each other and beside clk (4.4 fF from lb to each of da and db in the h latch,
+against 0.3 fF and 1.5 fF from la).
 
 The reset devices now stand at both ends of the latch pairs they serve, so
 every latch node stays within two rows, and the ladder switches stand next to
 the ladder. This gave +105.0 mV and -103.0 mV at typical and +101.0 mV and
 -99.0 mV at slow_cold, with la still coupled 2.0 fF to clk against 0.8 fF from
 lb. The clock track of each row now lies nearest the devices with two empty
-tracks above it, which removed that difference and gave the figures in the
-table (`signoff sim signoff/subadc.toml subadc`, extracted).
+tracks above it, which removed that difference and gave +97.0 mV and -105.0 mV
+at typical, +99.0 mV and -97.0 mV at slow_cold and +97.0 mV and -107.0 mV at
+fast_hot (commit 9a452a4). The extraction still gave yhn 1.7 fF to db against
+1.4 fF from yhp to da (2.5 fF against 2.0 fF in the l comparator), and both
+thresholds sat low by about the same amount. Sorted by name, the drain track of
+db lay a pitch above that of da in the latch input row. With the output and
+drain pairs swapped in the input rows that coupling is balanced, and the
+`subadc` bench gives (extracted):
 
 | Corner | Upper threshold | Lower threshold | th_error_mv | t_decide_ns |
 |---|---|---|---|---|
-| typical | +97.0 mV | -105.0 mV | 7.0 | 13.5 |
-| slow_cold | +99.0 mV | -97.0 mV | 5.0 | 625.4 |
-| fast_hot | +97.0 mV | -107.0 mV | 9.0 | 581.9 |
+| typical | +103.0 mV | -99.0 mV | 5.0 | 12.3 |
+| slow_cold | +101.0 mV | -95.0 mV | 7.0 | 15.8 |
+| fast_hot | +105.0 mV | -99.0 mV | 7.0 | 410.9 |
 
 The schematic gives +99.0 mV and -99.0 mV at typical. Every threshold error is
 within the 25 mV of `subadc_threshold`. The bench times each decision at 5 mV
@@ -57,10 +63,12 @@ beyond the nominal thresholds, so a threshold that has moved by about 5 mV puts
 one of those decisions on the wrong side, and `t_decide_ns` then reads the time
 to a later edge. The waveforms were not examined, so this cause is inferred
 from the thresholds. The extracted sub-ADC misses `comparator_decision` at every
-corner, and that stays open. What
-remains in the extraction is a difference between the two outputs of each
-preamplifier: yhn has 7.4 fF to vss against 5.5 fF on yhp (yln 7.4 fF against
-ylp 5.7 fF), because the n output takes the channel track nearest the rings in
-the resistor row and the input rows, and yhn couples 1.7 fF to db against
-1.4 fF from yhp to da (2.5 fF against 2.0 fF in the l comparator). In both
-comparators the n output carries the larger share of each.
+corner, and that stays open.
+
+What remains in the extraction is a difference between the two outputs of each
+preamplifier, 7.4 fF from yhn to vss against 5.5 fF from yhp (7.3 fF against
+5.8 fF in the l comparator), whose source was not found. It did not move when
+the output tracks of the resistor row were swapped as well. At typical and
+fast_hot the offset of the h comparator exceeds that of the l comparator by
+4 mV to 6 mV in the last two drawings alike, which points at a difference
+between the two comparators that was not found either.

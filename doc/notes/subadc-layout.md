@@ -78,7 +78,7 @@ From `signoff run signoff/subadc.toml`, which ended in SIGNOFF PASS
 | LVS | match |
 | Area (`subadc.area_um2`) | 13,068 um2, about 43 um by 304 um |
 | Wiring capacitance (`subadc.wiring_fF`) | 959 fF |
-| `subadc_threshold`, worst of 18 figures at three corners | 9.0 mV (fast_hot) |
+| `subadc_threshold`, worst of 18 figures at three corners | 7.0 mV (fast_hot, and slow_cold within 1 uV) |
 
 The `subadc` bench gives these figures on the extraction and, at typical, on
 the schematic (`signoff sim signoff/leabit.toml subadc` before the sub-ADC's
@@ -87,9 +87,9 @@ layout was listed there):
 | Corner | Source | thr_hi_mv | thr_lo_mv | th_error_mv, worst | t_decide_ns |
 |---|---|---|---|---|---|
 | typical | schematic | +99.0 | -99.0 | 3.0 | 0.61 |
-| typical | extracted | +97.0 | -105.0 | 7.0 | 13.5 |
-| slow_cold | extracted | +99.0 | -97.0 | 5.0 | 625.4 |
-| fast_hot | extracted | +97.0 | -107.0 | 9.0 | 581.9 |
+| typical | extracted | +103.0 | -99.0 | 5.0 | 12.3 |
+| slow_cold | extracted | +101.0 | -95.0 | 7.0 | 15.8 |
+| fast_hot | extracted | +105.0 | -99.0 | 7.0 | 410.9 |
 
 The thresholds of the extraction sit close enough to one of the bench's 5 mV
 decision levels that a decision goes the wrong way, and `t_decide_ns` then gives
