@@ -29,8 +29,10 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)
 	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 
-# The phase generator's layout reads its schematic
+# The phase generator's layout reads its schematic, and three layouts add
+# EXTBlock with layout/extblock.tcl
 build/layout/phasegen.gds: cells/phasegen.sp
+build/layout/subadc.gds build/layout/phasegen.gds build/layout/bias.gds: layout/extblock.tcl
 
 # Extracted leaves with their fingers merged for the macro benches
 # Each drawn leaf is extracted by its own configuration.

@@ -273,9 +273,16 @@ notes that each row names list with their commits.
        plate away from the summing nodes behind vss shields (0.15 fF at most
        from a bottom plate to another capacitor's top, none to the other
        OTA's summing nodes). Magic extracts no coupling from an output of
-       the drawn OTA to either of its inputs.
-     - every bench of ``signoff/leabit.toml`` on the extracted core,
-       ``signoff run signoff/caparray.toml``
+       the drawn OTA to either of its inputs. The switch network is drawn as
+       well, and each reset switch's own 15 fF to 18 fF across its strips
+       from its OTA output to the summing node is balanced by an equal
+       switch held off from the opposite output
+       (``doc/notes/capswitch-reset-coupling.md``). With all six leaves
+       drawn, every macro bench simulates their extractions.
+     - every bench of ``signoff/leabit.toml`` on the extracted leaves,
+       ``signoff run signoff/caparray.toml`` and
+       ``signoff run signoff/capswitch.toml`` with the planted output lines
+       of about 2.5 fF (escapes, a listed miss) and 6 fF (caught)
    * - P2
      - A receiver raises pd and stops the clock before two edges. A
        synchroniser that only shifts on the clock never raises ``pd_a``, and

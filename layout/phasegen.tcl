@@ -1,6 +1,7 @@
 # Phase generator layout
 
 set build build/layout
+source [file join [file dirname [info script]] extblock.tcl]
 set pitch 0.6
 set gap 0.6
 set dry 0
@@ -473,8 +474,6 @@ proc draw_rows {top} {
         if {$type eq "r"} {
             # Lay the resistor along the row, first head to the right
             getcell $cell 90 child 0 0
-            lappend ::extblock [list [expr {$xc - $l / 2.0 - 0.61}] [expr {$ycentre - $w / 2.0 - 0.18}] \
-                [expr {$xc + $l / 2.0 + 0.61}] [expr {$ycentre + $w / 2.0 + 0.18}]]
         } else {
             getcell $cell child 0 0
         }
@@ -651,83 +650,15 @@ proc wire_devices {placed} {
 
 }
 
-# Read an eight-byte GDS real
-proc gds_real {bytes} {
-    binary scan $bytes Wu word
-    set first [expr {$word >> 56}]
-    set mantissa [expr {$word & 0x00ffffffffffffff}]
-    set sign [expr {$first & 0x80 ? -1.0 : 1.0}]
-    set exponent [expr {($first & 0x7f) - 64}]
-    return [expr {$sign * $mantissa / pow(2.0, 56) * pow(16.0, $exponent)}]
-}
-
-# Add rectangles on one layer to the top structure of a GDS file
-proc gds_add_rects {path top layer datatype rects} {
-    set handle [open $path rb]
-    set data [read $handle]
-    close $handle
-
-    # Find the database unit and the end of the top structure
-    set offset 0
-    set unit ""
-    set current ""
-    set insert -1
-    while {$offset < [string length $data]} {
-        binary scan $data @${offset}Sucucu length type kind
-        if {$length < 4} {
-            error "$path: a GDS record of $length bytes at $offset"
-        }
-        set body [string range $data [expr {$offset + 4}] [expr {$offset + $length - 1}]]
-        switch -- $type {
-            3 {set unit [gds_real [string range $body 8 15]]}
-            6 {set current [string trimright $body "\0"]}
-            7 {
-                if {$current eq $top} {
-                    set insert $offset
-                }
-            }
-        }
-        if {$type == 4} break
-        incr offset $length
-    }
-    if {$unit eq "" || $insert < 0} {
-        error "$path: no units or no structure $top"
-    }
-
-    # Write each rectangle as a closed boundary
-    set scale [expr {1e-6 / $unit}]
-    set records ""
-    foreach rect $rects {
-        lassign $rect x1 y1 x2 y2
-        set points {}
-        foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
-            lappend points [expr {round($x * $scale)}] [expr {round($y * $scale)}]
-        }
-        append records [binary format Sucucu 4 8 0]
-        append records [binary format SucucuS 6 13 2 $layer]
-        append records [binary format SucucuS 6 14 2 $datatype]
-        append records [binary format Sucucu 44 16 3][binary format I10 $points]
-        append records [binary format Sucucu 4 17 0]
-    }
-    set data [string range $data 0 [expr {$insert - 1}]]$records[string range $data $insert end]
-    set handle [open $path wb]
-    puts -nonewline $handle $data
-    close $handle
-}
-
 # Write the GDS
 # Magic leaves EXTBlock (111/0) out of an rppd, so it is added to the written
-# file over the body and its heads, grown by 0.18 um.
+# file (layout/extblock.tcl).
 proc write_gds {top path} {
-    global extblock
     select top cell
     puts "$top: bounding box [box values]"
     puts "$top: writing $path"
     gds write $path
-    if {[info exists extblock] && [llength $extblock] > 0} {
-        gds_add_rects $path $top 111 0 $extblock
-        puts "$top: EXTBlock over [llength $extblock] resistors"
-    }
+    add_extblock $path rppd_
 }
 
 # Rows from the bottom up

@@ -27,9 +27,11 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
 
-# Size the picture to the cell
+# Size the picture to the cell, its longer side at most 1200 pixels
 box = view.active_cellview().cell.dbbox()
-height = max(100, int(width * box.height() / box.width()))
+scale = min(width / box.width(), 1200 / box.height())
+width = max(100, int(scale * box.width()))
+height = max(100, int(scale * box.height()))
 view.save_image(png, width, height)
 
 # Say where the picture came from

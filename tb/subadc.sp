@@ -12,30 +12,41 @@ rrefn refn_src vrefn 50
 vcm_src cm_src 0 0.6
 rcm cm_src vcm 50
 
+* Thresholds of the decision slots
+* The first run has the nominal ones. The second reruns the slots 5 mV either
+* side of the thresholds that the first run's ramps found at 0.6 V of common
+* mode, so each decision has its overdrive whatever the comparator's offset.
+.param thh=0.1 thl=-0.1
+
 * Input through 100 ohm per side, 200 ps edges
-* Slots of 20 ns from 5 ns, two strobes each: -105 -95 -105 +95 +105 +95 mV.
-* Then six ramps of 2 mV a strobe from 250 ns, 270 ns each, for the upper and
-* lower threshold at 0.57 V, 0.6 V and 0.63 V of common mode.
-vinp_src inp_src 0 pwl(0 0.5475 25n 0.5475 25.2n 0.5525 45n 0.5525 45.2n 0.5475
-+ 65n 0.5475 65.2n 0.6475 85n 0.6475 85.2n 0.6525 105n 0.6525 105.2n 0.6475
-+ 245n 0.6475 245.2n 0.6065 515n 0.6335 515.2n 0.5065 785n 0.5335
+* Slots of 20 ns from 5 ns, two strobes each, at thl - 5 mV, thl + 5 mV,
+* thl - 5 mV, thh - 5 mV, thh + 5 mV and thh - 5 mV. Then six ramps of 2 mV a
+* strobe from 250 ns, 270 ns each, for the upper and lower threshold at
+* 0.57 V, 0.6 V and 0.63 V of common mode.
+vinp_src inp_src 0 pwl(0 {0.6+(thl-5m)/2} 25n {0.6+(thl-5m)/2} 25.2n {0.6+(thl+5m)/2}
++ 45n {0.6+(thl+5m)/2} 45.2n {0.6+(thl-5m)/2} 65n {0.6+(thl-5m)/2} 65.2n {0.6+(thh-5m)/2}
++ 85n {0.6+(thh-5m)/2} 85.2n {0.6+(thh+5m)/2} 105n {0.6+(thh+5m)/2} 105.2n {0.6+(thh-5m)/2}
++ 245n {0.6+(thh-5m)/2} 245.2n 0.6065 515n 0.6335 515.2n 0.5065 785n 0.5335
 + 785.2n 0.6365 1055n 0.6635 1055.2n 0.5365 1325n 0.5635
 + 1325.2n 0.6665 1595n 0.6935 1595.2n 0.5665 1865n 0.5935)
-vinn_src inn_src 0 pwl(0 0.6525 25n 0.6525 25.2n 0.6475 45n 0.6475 45.2n 0.6525
-+ 65n 0.6525 65.2n 0.5525 85n 0.5525 85.2n 0.5475 105n 0.5475 105.2n 0.5525
-+ 245n 0.5525 245.2n 0.5335 515n 0.5065 515.2n 0.6335 785n 0.6065
+vinn_src inn_src 0 pwl(0 {0.6-(thl-5m)/2} 25n {0.6-(thl-5m)/2} 25.2n {0.6-(thl+5m)/2}
++ 45n {0.6-(thl+5m)/2} 45.2n {0.6-(thl-5m)/2} 65n {0.6-(thl-5m)/2} 65.2n {0.6-(thh-5m)/2}
++ 85n {0.6-(thh-5m)/2} 85.2n {0.6-(thh+5m)/2} 105n {0.6-(thh+5m)/2} 105.2n {0.6-(thh-5m)/2}
++ 245n {0.6-(thh-5m)/2} 245.2n 0.5335 515n 0.5065 515.2n 0.6335 785n 0.6065
 + 785.2n 0.5635 1055n 0.5365 1055.2n 0.6635 1325n 0.6365
 + 1325.2n 0.5935 1595n 0.5665 1595.2n 0.6935 1865n 0.6665)
 rinp inp_src vinp 100
 rinn inn_src vinn 100
 
 * OTA1 output stand-in through 300 ohm, the same six slots from 125 ns
-vo1p_src o1p_src 0 pwl(0 0.6 125n 0.6 125.2n 0.5475 145n 0.5475 145.2n 0.5525
-+ 165n 0.5525 165.2n 0.5475 185n 0.5475 185.2n 0.6475 205n 0.6475 205.2n 0.6525
-+ 225n 0.6525 225.2n 0.6475)
-vo1n_src o1n_src 0 pwl(0 0.6 125n 0.6 125.2n 0.6525 145n 0.6525 145.2n 0.6475
-+ 165n 0.6475 165.2n 0.6525 185n 0.6525 185.2n 0.5525 205n 0.5525 205.2n 0.5475
-+ 225n 0.5475 225.2n 0.5525)
+vo1p_src o1p_src 0 pwl(0 0.6 125n 0.6 125.2n {0.6+(thl-5m)/2} 145n {0.6+(thl-5m)/2}
++ 145.2n {0.6+(thl+5m)/2} 165n {0.6+(thl+5m)/2} 165.2n {0.6+(thl-5m)/2} 185n {0.6+(thl-5m)/2}
++ 185.2n {0.6+(thh-5m)/2} 205n {0.6+(thh-5m)/2} 205.2n {0.6+(thh+5m)/2} 225n {0.6+(thh+5m)/2}
++ 225.2n {0.6+(thh-5m)/2})
+vo1n_src o1n_src 0 pwl(0 0.6 125n 0.6 125.2n {0.6-(thl-5m)/2} 145n {0.6-(thl-5m)/2}
++ 145.2n {0.6-(thl+5m)/2} 165n {0.6-(thl+5m)/2} 165.2n {0.6-(thl-5m)/2} 185n {0.6-(thl-5m)/2}
++ 185.2n {0.6-(thh-5m)/2} 205n {0.6-(thh-5m)/2} 205.2n {0.6-(thh+5m)/2} 225n {0.6-(thh+5m)/2}
++ 225.2n {0.6-(thh-5m)/2})
 ro1p o1p_src o1p 300
 ro1n o1n_src o1n 300
 
@@ -77,58 +88,7 @@ save vdd#branch vrefp_src#branch vdd vinp vinn strobe dh dl
 tran 100p 1970n
 rusage totcputime
 let half = 0.5*v(vdd)[0]
-
-* Measure the decisions at 5 mV overdrive, slot start as td
-echo "subadc: measuring decisions"
-let starts = vector(9)
-let starts[0] = 25n
-let starts[1] = 45n
-let starts[2] = 85n
-let starts[3] = 105n
-let starts[4] = 125n
-let starts[5] = 145n
-let starts[6] = 165n
-let starts[7] = 205n
-let starts[8] = 225n
-let decide = vector(9)
 let found = 1
-let k = 0
-while k lt 9
-  let td = starts[k]
-  let ts = -1
-  let to = -1
-  meas tran ts when v(strobe)=$&half rise=1 td=$&td > /dev/null
-  if k eq 0
-    meas tran to when v(dl)=$&half rise=1 td=$&td > /dev/null
-  end
-  if k eq 1
-    meas tran to when v(dl)=$&half fall=1 td=$&td > /dev/null
-  end
-  if k eq 2
-    meas tran to when v(dh)=$&half rise=1 td=$&td > /dev/null
-  end
-  if k eq 3
-    meas tran to when v(dh)=$&half fall=1 td=$&td > /dev/null
-  end
-  if k eq 4
-    meas tran to when v(dl)=$&half fall=1 td=$&td > /dev/null
-  end
-  if k eq 5
-    meas tran to when v(dl)=$&half rise=1 td=$&td > /dev/null
-  end
-  if k eq 6
-    meas tran to when v(dl)=$&half fall=1 td=$&td > /dev/null
-  end
-  if k eq 7
-    meas tran to when v(dh)=$&half rise=1 td=$&td > /dev/null
-  end
-  if k eq 8
-    meas tran to when v(dh)=$&half fall=1 td=$&td > /dev/null
-  end
-  let found = found * (ts gt 0) * (to gt 0)
-  let decide[k] = to - ts
-  let k = k + 1
-end
 
 * Measure the thresholds from the first flip of each ramp
 * A ramp flips its latch at strobe i, so the threshold lies between the inputs
@@ -178,7 +138,6 @@ let found = found * (i_run lt 1) * (i_quiet lt 1) * (i_sleep lt 1) * (i_ref lt 1
 
 * Report, with the strobe energy scaled to 10 strobes in each 32-clock frame
 if found gt 0
-  let t_decide_ns = vecmax(decide) * 1e9
   let thr_hi_mv = thr[2] * 1e3
   let thr_lo_mv = thr[3] * 1e3
   let i_pd_ua = -i_sleep * 1e6
@@ -186,7 +145,6 @@ if found gt 0
   let i_ref_ua = -i_ref * 1e6
   let e_strobe = (i_quiet - i_run) * v(vdd)[0] * 10n
   let p_uw = (-i_quiet * v(vdd)[0] + e_strobe * 9.375e6 + 0.4 * i_ref_ua * 1e-6) * 1e6
-  echo "t_decide_ns = $&t_decide_ns"
   echo "thr_hi_mv = $&thr_hi_mv"
   echo "thr_lo_mv = $&thr_lo_mv"
   let j = 0
@@ -202,8 +160,80 @@ if found gt 0
   echo "i_ref_pd_ua = $&i_ref_pd_ua"
   echo "i_ref_ua = $&i_ref_ua"
   echo "p_uw = $&p_uw"
+
+  * Rerun the decision slots about the thresholds found
+  let thh_found = thr[2]
+  let thl_found = thr[3]
+  echo "subadc: decisions 5 mV either side of $&thr_hi_mv mV and $&thr_lo_mv mV"
+  alterparam thh = $&thh_found
+  alterparam thl = $&thl_found
+  reset
+  tran 100p 245n
+  rusage totcputime
+  let half = 0.5*v(vdd)[0]
+  let found = 1
+
+  * Measure the decisions, slot start as td
+  echo "subadc: measuring decisions"
+  let starts = vector(9)
+  let starts[0] = 25n
+  let starts[1] = 45n
+  let starts[2] = 85n
+  let starts[3] = 105n
+  let starts[4] = 125n
+  let starts[5] = 145n
+  let starts[6] = 165n
+  let starts[7] = 205n
+  let starts[8] = 225n
+  let decide = vector(9)
+  let found = 1
+  let k = 0
+  while k lt 9
+    let td = starts[k]
+    let ts = -1
+    let to = -1
+    meas tran ts when v(strobe)=$&half rise=1 td=$&td > /dev/null
+    if k eq 0
+      meas tran to when v(dl)=$&half rise=1 td=$&td > /dev/null
+    end
+    if k eq 1
+      meas tran to when v(dl)=$&half fall=1 td=$&td > /dev/null
+    end
+    if k eq 2
+      meas tran to when v(dh)=$&half rise=1 td=$&td > /dev/null
+    end
+    if k eq 3
+      meas tran to when v(dh)=$&half fall=1 td=$&td > /dev/null
+    end
+    if k eq 4
+      meas tran to when v(dl)=$&half fall=1 td=$&td > /dev/null
+    end
+    if k eq 5
+      meas tran to when v(dl)=$&half rise=1 td=$&td > /dev/null
+    end
+    if k eq 6
+      meas tran to when v(dl)=$&half fall=1 td=$&td > /dev/null
+    end
+    if k eq 7
+      meas tran to when v(dh)=$&half rise=1 td=$&td > /dev/null
+    end
+    if k eq 8
+      meas tran to when v(dh)=$&half fall=1 td=$&td > /dev/null
+    end
+    let found = found * (ts gt 0) * (to gt 0)
+    let decide[k] = to - ts
+    let k = k + 1
+  end
+
+
+  if found gt 0
+    let t_decide_ns = vecmax(decide) * 1e9
+    echo "t_decide_ns = $&t_decide_ns"
+  else
+    echo "subadc: a decision about the thresholds found was not seen, no decision time"
+  end
 else
-  echo "subadc: a decision, a flip or a current was not found, no figures"
+  echo "subadc: a flip or a current was not found, no figures"
 end
 .endc
 .end

@@ -12,10 +12,12 @@ from power-down and delivers its first code within 1.5 us, and it draws under
 2 uA between packets.
 
 The circuits are hand-written SPICE on 1.2 V sg13_lv transistors, cap_cmim
-capacitors and rppd resistors. The OTA (used twice) and the common-centroid
-capacitor array are drawn in Magic (`layout/ota.tcl`, `layout/caparray.tcl`),
-and every macro bench simulates their extracted netlists; the other blocks are
-schematics with junction areas and estimated wire loads.
+capacitors and rppd resistors. Every leaf is drawn in Magic by its own script
+in `layout/`: the OTA (used twice), the common-centroid capacitor array, the
+switch network, the sub-ADC, the phase generator and the bias. Every macro
+bench simulates their extracted netlists. The wires between the leaves are
+estimated loads in `cells/residue.sp` and `cells/leabit.sp`, because the macro
+is not assembled from the drawn leaves yet.
 
 ## Block diagram
 
@@ -160,9 +162,10 @@ the reset test in Icarus, and `make flow` takes the controller through the
 flow. `make ramp` runs the model's ramp at one corner (DNL and INL of every
 code), `make seeds` runs the burst at typical on five mismatch seeds
 (`doc/burst-seeds.md`), and `make plots` writes the datasheet's plots (run
-`make model ramp` first for the model's curves). `make layout` draws the OTA
-and the array with Magic into `build/layout/`, and `make extract` writes the
-OTA's extracted netlist with its fingers merged. Each bench prints its figures
+`make model ramp` first for the model's curves). `make layout` draws the six
+leaves with Magic into `build/layout/`, and `make extract` writes the
+extracted netlists that the macro benches simulate, with the fingers of each
+device merged. Each bench prints its figures
 as `name = number`, and the run folder is `build/signoff/leabit.sim.BENCH/`.
 
 ## Ports
@@ -233,9 +236,9 @@ so the macro powers down even when the clock stops with the request.
 | `rtl/` | the controller and its `d_cosim` wrapper |
 | `model/` | the real-number model (`leabit_model.sv`, `leabit_analog.sv`), its testbench, its parameter script (`params.tcl`, which runs the ota, ota_step and phasegen benches and its own sub-ADC, capacitance and noise decks), its runs (`run.tcl`), the `model` bench (`bench.tcl`) and its measures (`measure.tcl`) |
 | `tb/` | ngspice benches, `macro.inc` (the supplies, references, clock and input of the macro benches), `ctrl.inc` (the controller with its output cells), and the Icarus logic and reset testbenches |
-| `layout/` | Magic Tcl scripts that draw the OTA and the capacitor array |
+| `layout/` | one Magic Tcl script a leaf, and `extblock.tcl`, which adds the rppd resistors' EXTBlock layer that Magic leaves out of the sub-ADC's GDS |
 | `flow/` | the controller through OpenROAD-flow-scripts on ihp-sg13g2 (`config.mk`, `constraint.sdc`, `run.tcl`) |
-| `scripts/` | `convert.tcl` (the burst and the model's agreement), `codes.tcl` (code errors of a run), `gain.tcl` (the signed errors and terms of the chained gain cases), `agree.tcl` (model against transistor codes), `logic.tcl` (the logic bench), `flow_figures.tcl` (violations and slack of the routed controller), `merge_fingers.tcl` (merges the fingers of the extracted OTA), `plot_layout.py` and `plot_curves.tcl` (plots), `plots.toml` (the plot benches, kept out of `signoff/`), `datasheet_tables.tcl` (the datasheet's figure tables) and `test.tcl` (the test command) |
-| `signoff/` | `leabit.toml` (the macro), `ota.toml` and `caparray.toml` (the drawn cells, kind analog), the locked limits and `pending` |
+| `scripts/` | `convert.tcl` (the burst and the model's agreement), `codes.tcl` (code errors of a run), `gain.tcl` (the signed errors and terms of the chained gain cases), `agree.tcl` (model against transistor codes), `logic.tcl` (the logic bench), `flow_figures.tcl` (violations and slack of the routed controller), `merge_fingers.tcl` (merges the fingers of an extracted leaf), `plot_layout.py` and `plot_curves.tcl` (plots), `plots.toml` (the plot benches, kept out of `signoff/`), `datasheet_tables.tcl` (the datasheet's figure tables) and `test.tcl` (the test command) |
+| `signoff/` | `leabit.toml` (the macro), one configuration of kind analog for each drawn leaf (`ota.toml`, `caparray.toml`, `capswitch.toml`, `subadc.toml`, `phasegen.toml`, `bias.toml`), the locked limits and `pending` |
 | `tests/` | the project's own tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the model, the logic bench, the burst on five seeds, the design review table, CPU times, crossings, switch sweep, plots and the notes on design failures |
