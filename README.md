@@ -236,7 +236,7 @@ so the macro powers down even when the clock stops with the request.
 | `rtl/` | the controller and its `d_cosim` wrapper |
 | `model/` | the real-number model (`leabit_model.sv`, `leabit_analog.sv`), its testbench, its parameter script (`params.tcl`, which runs the ota, ota_step and phasegen benches and its own sub-ADC, capacitance and noise decks), its runs (`run.tcl`), the `model` bench (`bench.tcl`) and its measures (`measure.tcl`) |
 | `tb/` | ngspice benches, `macro.inc` (the supplies, references, clock and input of the macro benches), `ctrl.inc` (the controller with its output cells), and the Icarus logic and reset testbenches |
-| `layout/` | one Magic Tcl script a leaf, and `extblock.tcl`, which adds the rppd resistors' EXTBlock layer that Magic leaves out of the sub-ADC's GDS |
+| `layout/` | one Magic Tcl script a leaf, and `extblock.tcl`, which adds the EXTBlock layer that Magic leaves out of every rppd resistor to the written GDS |
 | `flow/` | the controller through OpenROAD-flow-scripts on ihp-sg13g2 (`config.mk`, `constraint.sdc`, `run.tcl`) |
 | `scripts/` | `convert.tcl` (the burst and the model's agreement), `codes.tcl` (code errors of a run), `gain.tcl` (the signed errors and terms of the chained gain cases), `agree.tcl` (model against transistor codes), `logic.tcl` (the logic bench), `flow_figures.tcl` (violations and slack of the routed controller), `merge_fingers.tcl` (merges the fingers of an extracted leaf), `plot_layout.py` and `plot_curves.tcl` (plots), `plots.toml` (the plot benches, kept out of `signoff/`), `datasheet_tables.tcl` (the datasheet's figure tables) and `test.tcl` (the test command) |
 | `signoff/` | `leabit.toml` (the macro), one configuration of kind analog for each drawn leaf (`ota.toml`, `caparray.toml`, `capswitch.toml`, `subadc.toml`, `phasegen.toml`, `bias.toml`), the locked limits and `pending` |
