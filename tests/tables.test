@@ -41,12 +41,12 @@ test tables-known {limit, source, min, typical and max of a trimmed sign-off run
     set text [written -run "commit 36a13aa" tests/cases/tables.toml tests/cases/tables_values.csv]
     join [lmap name {gain gain_mismatch ota_gain sndr wake_time_stretch gain_low_supply} {row $text $name}] "\n"
 } -result [join {
-    {| `gain` | Averaged interstage gain: \|G/2 - 1\| | at most 0.25 | extracted core | 0.003417 | 0.003417 | 0.126 | % | typical, slow_cold, fast_hot |}
-    {| `gain_mismatch` | Averaged interstage gain in 20 fixed-seed mismatch samples | at most 0.25 | extracted core | 0.02725 |  | 0.0404 | % | typical (3 samples) |}
-    {| `ota_gain` | DC open-loop differential gain of each OTA | at least 66 | extracted core | 75.9 | 77.33 | 79.29 | dB | typical, slow_cold, fast_hot |}
+    {| `gain` | Averaged interstage gain: \|G/2 - 1\| | at most 0.25 | extracted leaves | 0.003417 | 0.003417 | 0.126 | % | typical, slow_cold, fast_hot |}
+    {| `gain_mismatch` | Averaged interstage gain in 20 fixed-seed mismatch samples | at most 0.25 | extracted leaves | 0.02725 |  | 0.0404 | % | typical (3 samples) |}
+    {| `ota_gain` | DC open-loop differential gain of each OTA | at least 66 | extracted leaves | 75.9 | 77.33 | 79.29 | dB | typical, slow_cold, fast_hot |}
     {| `sndr` | Model SNDR | at least 52 |  | no value |  |  | dB |  |}
-    {| `wake_time_stretch` | Stretch: first code within 1.2 us | at most 1.2 (stretch) | extracted core | 1.366 | 1.366 | 1.366 | us | typical, slow_cold, fast_hot |}
-    {| `gain_low_supply` | Averaged interstage gain, ff at 1.14 V and 85 C | at most 0.25 | extracted core | 0.008861 |  | 0.008861 | % | fast_hot (dvdd=1.14 vdd=1.14) |}
+    {| `wake_time_stretch` | Stretch: first code within 1.2 us | at most 1.2 (stretch) | extracted leaves | 1.366 | 1.366 | 1.366 | us | typical, slow_cold, fast_hot |}
+    {| `gain_low_supply` | Averaged interstage gain, ff at 1.14 V and 85 C | at most 0.25 | extracted leaves | 0.008861 |  | 0.008861 | % | fast_hot (dvdd=1.14 vdd=1.14) |}
 } "\n"]
 
 test tables-run-name {the text names the run} -body {
@@ -68,12 +68,12 @@ test tables-project {every row of the project's configuration is read} -body {
 test tables-order-up {values in rising order} -body {
     set text [written -run "test run" tests/cases/tables.toml tests/cases/tables_order_up.csv]
     list [row $text gain] [row $text ota_gain]
-} -result {{| `gain` | Averaged interstage gain: \|G/2 - 1\| | at most 0.25 | extracted core | 0.01 | 0.02 | 0.2 | % | typical, slow_cold, fast_hot |} {| `ota_gain` | DC open-loop differential gain of each OTA | at least 66 | extracted and extracted core | 68 | 70 | 85 | dB | typical, fast_hot, slow_cold |}}
+} -result {{| `gain` | Averaged interstage gain: \|G/2 - 1\| | at most 0.25 | extracted leaves | 0.01 | 0.02 | 0.2 | % | typical, slow_cold, fast_hot |} {| `ota_gain` | DC open-loop differential gain of each OTA | at least 66 | extracted and extracted leaves | 68 | 70 | 85 | dB | typical, fast_hot, slow_cold |}}
 
 test tables-order-down {the same values in falling order} -body {
     set text [written -run "test run" tests/cases/tables.toml tests/cases/tables_order_down.csv]
     list [row $text gain] [row $text ota_gain]
-} -result {{| `gain` | Averaged interstage gain: \|G/2 - 1\| | at most 0.25 | extracted core | 0.01 | 0.02 | 0.2 | % | fast_hot, slow_cold, typical |} {| `ota_gain` | DC open-loop differential gain of each OTA | at least 66 | extracted and extracted core | 68 | 70 | 85 | dB | slow_cold, fast_hot, typical |}}
+} -result {{| `gain` | Averaged interstage gain: \|G/2 - 1\| | at most 0.25 | extracted leaves | 0.01 | 0.02 | 0.2 | % | fast_hot, slow_cold, typical |} {| `ota_gain` | DC open-loop differential gain of each OTA | at least 66 | extracted and extracted leaves | 68 | 70 | 85 | dB | slow_cold, fast_hot, typical |}}
 
 # Output between the marker lines
 test tables-insert {the tables replace what stood between the markers} -body {
@@ -142,7 +142,7 @@ test tables-configured {a row of a command with no corner is read and named by i
     set text [written -run "test run" tests/cases/tables.toml $path]
     regexp -line {^\| `wake_time_stretch` .*$} $text line
     lindex [split $line |] 4
-} -result { extracted core }
+} -result { extracted leaves }
 
 test tables-no-run {tables without the name of their run fail} -body {
     tables tests/cases/tables.toml tests/cases/tables_values.csv

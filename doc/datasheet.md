@@ -12,9 +12,10 @@ autozeroed. The macro wakes from power-down and delivers its first code
 and array in the CI run of commit eeb56fe), and no figure is trimmed.
 
 The macro is built from 1.2 V sg13_lv transistors, cap_cmim capacitors and
-rppd resistors. The two OTAs and the common-centroid capacitor array are drawn
-in Magic; the sub-ADC, the phase generator, the bias and the switches are
-schematics with junction areas and estimated wire loads. The controller is
+rppd resistors. Every leaf is drawn in Magic: the two OTAs, the
+common-centroid capacitor array, the switch network, the sub-ADC, the phase
+generator and the bias. The wires between the leaves are estimated loads,
+because the macro is not assembled from the drawn leaves yet. The controller is
 synthesisable SystemVerilog (`rtl/leabit_ctrl.sv`).
 
 ## Operating conditions
@@ -102,8 +103,8 @@ and `vcm` to `vss`, which takes the DAC's charge at the stage, and a burst with
 
 The figures below come from the last whole sign-off run, named at the head of
 the tables. The conversion, wake-up, sleep, power, gain and OTA rows are
-transistor runs of the whole macro or of the residue stage with the extracted
-OTA and capacitor array and the other blocks as schematics. The SNDR comes from
+transistor runs of the whole macro or of the residue stage with every drawn
+leaf extracted. The SNDR comes from
 the real-number model with its parameters from block runs of the same corner,
 and the noise in it is an estimate from `.noise`, because ngspice has no
 periodic noise analysis and its devices are silent in transient.
@@ -246,12 +247,17 @@ it is not quoted.
 |---|---|---|---|---|
 | `ota` (used twice) | 12,970 um2 | 64.2 um x 202.0 um | 0 errors | match |
 | `caparray` | 21,810 um2 | 186.0 um x 117.3 um | 0 errors | match |
-| Drawn core, two OTAs and the array | 47,750 um2 | | | |
+| `capswitch` | 24,795 um2 | 130.3 um x 190.4 um | 0 errors | match |
+| `subadc` | 13,068 um2 | 42.9 um x 304.5 um | 0 errors | match |
+| `phasegen` | 22,652 um2 | 77.8 um x 291.0 um | 0 errors | match |
+| `bias` | 22,556 um2 | 137.7 um x 163.8 um | 0 errors | match |
+| Drawn leaves, the OTA twice | 130,821 um2 | | | |
 | Controller, routed | 4,707 um2 of cells (302 cells with W = 10) | 150 um x 150 um die | 0 routing violations | |
 
-The sub-ADC, the phase generator, the bias and the switches are not drawn, so
-the macro's own area is not known yet. The drawn core exceeds the plan's aim of
-0.03 mm2 for the core, which is a target and not a limit of the specification.
+The macro is not assembled from its leaves yet, so its own area, with the
+wiring and the spacing between the leaves, is not known. The leaves alone take
+0.131 mm2, well over the plan's aim of 0.03 mm2 for the core, which is a target
+and not a limit of the specification.
 
 ## Plots
 
@@ -261,7 +267,7 @@ the macro's own area is not known yet. The drawn core exceeds the plan's aim of
 | `doc/model-linearity.png` | DNL and INL of every code | `make ramp` at typical, commit 29b4e3e, model |
 | `doc/ota-gain-phase.png` | OTA1's open-loop gain and phase at the three corners | `make circuit_plots`, commit 026d9d0, extracted OTA |
 | `doc/gain-skew.png` | averaged and phase A gain error with C2 as drawn and 2 % large, at typical | the same run, extracted OTA and array |
-| `doc/ota-layout.png`, `doc/caparray-layout.png` | the drawn OTA and capacitor array | `make layout_plots` |
+| `doc/ota-layout.png`, `doc/caparray-layout.png`, `doc/capswitch-layout.png`, `doc/subadc-layout.png`, `doc/phasegen-layout.png`, `doc/bias-layout.png` | the six drawn leaves | `make layout_plots`, commit 91f1888 |
 
 ![Model spectrum at slow_cold](model-spectrum.png)
 
@@ -282,9 +288,14 @@ the macro's own area is not known yet. The drawn core exceeds the plan's aim of
   terms that act as offsets after S, so every d at two residue sizes is not yet
   within 0.25 % (`doc/gain-budget.md`).
 
-- The sub-ADC, the phase generator, the bias and the switches are schematics
-  with estimated wire loads, so the macro's own area and its parasitics outside
-  the OTA and the array are not known.
+- The leaves are drawn but the macro is not assembled, so the wires between
+  the leaves are estimated loads and the macro's own area is not known.
+- On the drawn sub-ADC a decision at 5 mV of overdrive takes up to 2.4 ns, and
+  the first decision on o1 5.8 ns after the mux turns to it goes wrong in the
+  sub-ADC bench (`doc/notes/subadc-decision-time.md`). On the drawn phase
+  generator the largest gap is 3.96 ns at slow_cold against 3 ns
+  (`doc/notes/phasegen-layout-gap-max.md`). Both rows stand in
+  `signoff/pending`.
 - The residue stage holds about 1 pF of decoupling on each of vrefp, vrefn and
   vcm, and every bench drives bare pins through 50 ohm. The capacitors are
   schematic devices and are not drawn yet.
