@@ -28,14 +28,16 @@ all on the extracted OTA and array. The notes
 `phasegen-layout`, `phasegen-layout-gap-max` and `bias-layout` come from
 `signoff sim signoff/phasegen.toml` and `signoff sim signoff/bias.toml` on the
 extracted phase generator and bias, the notes `subadc-layout`,
-`subadc-layout-coupling` and `subadc-layout-drc` from the drawn sub-ADC, and
+`subadc-layout-coupling`, `subadc-layout-drc` and `subadc-decision-time` from
+the drawn sub-ADC, and
 the notes `capswitch-layout`, `capswitch-reset-coupling` and
 `capswitch-slow-cold-timestep` from `signoff sim signoff/capswitch.toml` on the
 drawn switch network, and each labels its figures as extracted or
 schematic. The notes
 `model-parameter-parser` and `logic-ramp-margin` come from Icarus runs of the
 model and the logic bench and give no circuit figure. Every figure in the other notes comes from schematics
-(the sub-ADC notes other than these three were written before the sub-ADC
-was drawn, the phase generator bench holds no drawn block,
+(the sub-ADC notes other than these four were written before the sub-ADC
+was drawn, the phase generator notes other than these two were written before it
+was drawn,
 `ota-sink-level-startup` says so of its figures, and the other notes were
 written before the OTA and the array were drawn).
