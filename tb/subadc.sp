@@ -174,6 +174,10 @@ if found gt 0
   let found = 1
 
   * Measure the decisions, slot start as td
+  * Each slot names its output (1 for dh, 0 for dl) and its edge (1 rising,
+  * 0 falling). An edge is measured only if the output stands on the other
+  * side at the slot start and reaches the new side later, because a failed
+  * measure stops the figures of the whole run.
   echo "subadc: measuring decisions"
   let starts = vector(9)
   let starts[0] = 25n
@@ -185,6 +189,21 @@ if found gt 0
   let starts[6] = 165n
   let starts[7] = 205n
   let starts[8] = 225n
+  let outputs = vector(9)
+  let outputs[2] = 1
+  let outputs[3] = 1
+  let outputs[7] = 1
+  let outputs[8] = 1
+  let rising = vector(9)
+  let rising[0] = 1
+  let rising[1] = 0
+  let rising[2] = 1
+  let rising[3] = 0
+  let rising[4] = 0
+  let rising[5] = 1
+  let rising[6] = 0
+  let rising[7] = 1
+  let rising[8] = 0
   let decide = vector(9)
   let found = 1
   let k = 0
@@ -192,39 +211,42 @@ if found gt 0
     let td = starts[k]
     let ts = -1
     let to = -1
+    let level = -1
     meas tran ts when v(strobe)=$&half rise=1 td=$&td > /dev/null
-    if k eq 0
-      meas tran to when v(dl)=$&half rise=1 td=$&td > /dev/null
+    if outputs[k] eq 1
+      let high = v(dh) gt half
+      meas tran level find v(dh) at=$&td > /dev/null
+    else
+      let high = v(dl) gt half
+      meas tran level find v(dl) at=$&td > /dev/null
     end
-    if k eq 1
-      meas tran to when v(dl)=$&half fall=1 td=$&td > /dev/null
+    let after = time gt td
+    if rising[k] eq 1
+      let seen = (level lt half) * (vecmax(after * high) gt 0)
+    else
+      let seen = (level gt half) * (vecmax(after * (1 - high)) gt 0)
     end
-    if k eq 2
-      meas tran to when v(dh)=$&half rise=1 td=$&td > /dev/null
-    end
-    if k eq 3
-      meas tran to when v(dh)=$&half fall=1 td=$&td > /dev/null
-    end
-    if k eq 4
-      meas tran to when v(dl)=$&half fall=1 td=$&td > /dev/null
-    end
-    if k eq 5
-      meas tran to when v(dl)=$&half rise=1 td=$&td > /dev/null
-    end
-    if k eq 6
-      meas tran to when v(dl)=$&half fall=1 td=$&td > /dev/null
-    end
-    if k eq 7
-      meas tran to when v(dh)=$&half rise=1 td=$&td > /dev/null
-    end
-    if k eq 8
-      meas tran to when v(dh)=$&half fall=1 td=$&td > /dev/null
+    if seen eq 0
+      echo "subadc: the decision of the slot from $&td s was not seen"
+    else
+      if outputs[k] eq 1
+        if rising[k] eq 1
+          meas tran to when v(dh)=$&half rise=1 td=$&td > /dev/null
+        else
+          meas tran to when v(dh)=$&half fall=1 td=$&td > /dev/null
+        end
+      else
+        if rising[k] eq 1
+          meas tran to when v(dl)=$&half rise=1 td=$&td > /dev/null
+        else
+          meas tran to when v(dl)=$&half fall=1 td=$&td > /dev/null
+        end
+      end
     end
     let found = found * (ts gt 0) * (to gt 0)
     let decide[k] = to - ts
     let k = k + 1
   end
-
 
   if found gt 0
     let t_decide_ns = vecmax(decide) * 1e9

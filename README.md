@@ -124,6 +124,10 @@ with 2 nH in series with each 50 ohm source gave the same codes as without.
 |---|---|---|---|---|---|
 | `ota` | 12,970 um2 | 64.2 um x 202.0 um | 0 errors | match | `doc/ota-layout.png` |
 | `caparray` | 21,810 um2 | 186.0 um x 117.3 um | 0 errors | match | `doc/caparray-layout.png` |
+| `capswitch` | 24,795 um2 | 130.3 um x 190.4 um | 0 errors | match | `doc/capswitch-layout.png` |
+| `subadc` | 13,068 um2 | 42.9 um x 304.5 um | 0 errors | match | `doc/subadc-layout.png` |
+| `phasegen` | 22,652 um2 | 77.8 um x 291.0 um | 0 errors | match | `doc/phasegen-layout.png` |
+| `bias` | 22,556 um2 | 137.7 um x 163.8 um | 0 errors | match | `doc/bias-layout.png` |
 
 The areas, DRC and LVS are those of `signoff run signoff/ota.toml` and
 `signoff run signoff/caparray.toml` in the same CI run; both ended in SIGNOFF

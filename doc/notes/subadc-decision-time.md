@@ -32,6 +32,16 @@ and goes the wrong way, so the bench reads the next strobe. The drawn wiring
 on the mux outputs, the latch nodes and the internal clock line loads what the
 schematic left bare. The cause was not split further.
 
+At slow_cold, in the `subadc` bench of the CI run of commit 91f1888 (merged
+extraction), dl did not fall back when the input stood 5 mV below the lower
+threshold that the rising ramp had found, on the input and on o1 alike, so
+the measure of that edge found nothing and stopped every figure of the run,
+the thresholds included. The bench now measures an edge only if the output
+stands on the other side at the slot start and reaches the new side later,
+and prints which slot's decision it did not see. On the same netlist at
+slow_cold (`signoff sim signoff/leabit.toml subadc`, 165 s of CPU) it then
+printed every threshold (worst error 7.0 mV) and no decision time.
+
 ## Fix
 
 Not fixed. The row `comparator_decision` stands unmet in `signoff/pending`.
