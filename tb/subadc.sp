@@ -175,7 +175,7 @@ if found gt 0
 
   * Measure the decisions, slot start as td
   * Each slot names its output (1 for dh, 0 for dl) and its edge (1 rising,
-  * 0 falling). An edge is measured only if the output stands on the other
+  * 0 falling), every entry set, because vector(9) counts from 0 to 8. An edge is measured only if the output stands on the other
   * side at the slot start and reaches the new side later, because a failed
   * measure stops the figures of the whole run.
   echo "subadc: measuring decisions"
@@ -190,8 +190,13 @@ if found gt 0
   let starts[7] = 205n
   let starts[8] = 225n
   let outputs = vector(9)
+  let outputs[0] = 0
+  let outputs[1] = 0
   let outputs[2] = 1
   let outputs[3] = 1
+  let outputs[4] = 0
+  let outputs[5] = 0
+  let outputs[6] = 0
   let outputs[7] = 1
   let outputs[8] = 1
   let rising = vector(9)
