@@ -35,60 +35,64 @@ is not assembled from the drawn leaves yet.
 ## Results
 
 The figures below come from the `signoff run` of `.ci/run` on a clean clone of
-commit eeb56fe (`build/signoff/leabit/spec/values.csv`). They are given at the
+commit 17d3043 (`build/signoff/leabit/spec/values.csv`). They are given at the
 three corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss,
 1.14 V, -40 C, wcs passives) and fast_hot (ff, 1.26 V, 85 C, bcs passives).
-Source: "extracted" means that the run simulated the extracted OTA and
-capacitor array with the other blocks as schematics (signoff labels such a run
-"schematic", since some blocks are); "schematic" means that the bench holds no
-drawn block; "model" is the real-number model with its parameters from block
-runs of the same corner. The `bias` bench is "extracted" because both OTAs are
-its load. Where a row gives two figures, the first is OTA1 and the second OTA2.
-Units are those of the limit, and a figure in bold misses its limit and stands
-in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives every row with
-its minimum, typical and maximum, and the model's linearity and noise.
+Source: "extracted" means that the run simulated every drawn leaf from its
+extraction, with the kit's logic cells of the benches and the wires between
+the leaves as schematic elements (signoff labels such a run "schematic", since
+some cells are); "schematic" means that the bench holds no drawn block;
+"model" is the real-number model with its parameters from block runs of the
+same corner. Where a row gives two figures, the first is OTA1 and the second
+OTA2. Units are those of the limit, and a figure in bold misses its limit and
+stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives every
+row with its minimum, typical and maximum, and the model's linearity and noise.
 
 | Row | Figure | Limit | Source | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| `convert` | Burst conversion, worst error | at most 3 LSB | extracted | 0.50 | 0.78 | 0.50 |
+| `convert` | Burst conversion, worst error | at most 3 LSB | extracted | 0.50 | 0.50 | 0.50 |
 | `model_agreement` | Model against transistors, burst codes | at most 1 LSB | extracted and model | 0 | 1 | 0 |
-| `active` | Active power | at most 3.5 mW | extracted | 1.55 | | |
+| `active` | Active power | at most 3.5 mW | extracted | 1.56 | | |
 | `wake_time` | Wake-up to the first code | at most 1.5 us | extracted | 1.166 | 1.166 | 1.166 |
 | `wake_time_stretch` | The same against the stretch row | at most 1.2 us | extracted | 1.166 | 1.166 | 1.166 |
 | `wake_error` | First code after wake-up, error | at most 3 LSB | extracted | 0.30 | 0.30 | 0.30 |
-| `sleep` | Sleep current, clock running | at most 2 uA | extracted | 0.058 | 0.024 | 1.197 |
-| `sleep_clock_stopped` | Sleep current, clock stopped with pd | at most 2 uA | extracted | 0.086 | 0.046 | 1.369 |
-| `gain` | Averaged interstage gain error, tracked pair with d = 0 | at most 0.25 % | extracted | 0.053 | 0.119 | 0.038 |
-| `gain_mismatch` | The same, 20 mismatch samples at typical | at most 0.25 % | extracted | 0.035 to 0.091 | | |
-| `gain_low_supply` | The same, ff at 1.14 V and 85 C | at most 0.25 % | extracted | | | 0.056 |
-| `gain_every_case` | Worst of every d at two residue sizes, chained cycles | at most 0.25 % | extracted | **0.425** | | |
-| `gain_skew` | The same as `gain` with C2 made 2 % large | at most 0.25 % | extracted | 0.043 | | |
-| `gain_skew_phase_a` | Phase A alone with C2 made 2 % large | at least 0.8 % | extracted | 1.00 | | |
-| `ota_gain` | OTA DC gain at 0 V and +-0.4 V of output, worst | at least 66 dB | extracted | 81.4 | 82.7 | 77.6 |
-| `ota_gain_low_supply` | The same, ff at 1.14 V and 85 C | at least 66 dB | extracted | | | 74.0 |
-| `ota_phase_margin` | OTA phase margin, OTA1 / OTA2 | at least 60 deg | extracted | 80.7 / 80.6 | 87.0 / 80.6 | 78.8 / 80.2 |
-| `cmfb_phase_margin` | CMFB phase margin, worst | at least 45 deg | extracted | 89.4 | 97.2 | 89.8 |
-| `ota_booster_margin` | Gain-booster loop margin, worst of eight | at least 60 deg | extracted | 61.2 | 61.3 | 62.0 |
+| `sleep` | Sleep current, clock running | at most 2 uA | extracted | 0.061 | 0.025 | 1.266 |
+| `sleep_clock_stopped` | Sleep current, clock stopped with pd | at most 2 uA | extracted | 0.091 | 0.048 | 1.416 |
+| `gain` | Averaged interstage gain error, tracked pair with d = 0 | at most 0.25 % | extracted | 0.093 | 0.067 | 0.235 |
+| `gain_mismatch` | The same, 20 mismatch samples at typical | at most 0.25 % | extracted | 0.013 to 0.144 | | |
+| `gain_low_supply` | The same, ff at 1.14 V and 85 C | at most 0.25 % | extracted | | | 0.239 |
+| `gain_every_case` | Worst of every d at two residue sizes, chained cycles | at most 0.25 % | extracted | **0.693** | | |
+| `gain_skew` | The same as `gain` with C2 made 2 % large | at most 0.25 % | extracted | 0.084 | | |
+| `gain_skew_phase_a` | Phase A alone with C2 made 2 % large | at least 0.8 % | extracted | 0.97 | | |
+| `ota_gain` | OTA DC gain at 0 V and +-0.4 V of output, worst | at least 66 dB | extracted | 81.5 | 82.7 | 77.7 |
+| `ota_gain_low_supply` | The same, ff at 1.14 V and 85 C | at least 66 dB | extracted | | | 74.1 |
+| `ota_phase_margin` | OTA phase margin, OTA1 / OTA2 | at least 60 deg | extracted | 80.7 / 81.5 | 87.0 / 80.8 | 78.8 / 81.2 |
+| `cmfb_phase_margin` | CMFB phase margin, worst | at least 45 deg | extracted | 89.5 | 97.3 | 89.9 |
+| `ota_booster_margin` | Gain-booster loop margin, worst of eight | at least 60 deg | extracted | 61.4 | 61.5 | 62.3 |
 | `ota_fold_ratio` | Fold source over the whole tail current | at least 1.2 | extracted | **0.79** | **0.86** | **0.73** |
-| `ota_step_cascode_current` | Lowest cascode current in the OTA steps | at least 1 uA | extracted | **-0.58** | **-1.42** | 1.19 |
-| `ota_step_error_ota1` | OTA1's settled step error | at most 0.053 % | extracted | 0.034 | **0.185** | 0.024 |
-| `ota_step_error_ota2` | OTA2's settled step error | at most 0.027 % | extracted | 0.016 | **0.412** | 0.006 |
-| `bias_startup` | Bias settling, worst of pd release and supply ramp | at most 250 ns | extracted | 64.8 | 85.8 | 58.3 |
+| `ota_step_cascode_current` | Lowest cascode current in the OTA steps | at least 1 uA | extracted | **-0.63** | **-1.42** | 1.09 |
+| `ota_step_error_ota1` | OTA1's settled step error | at most 0.053 % | extracted | 0.035 | **0.187** | 0.024 |
+| `ota_step_error_ota2` | OTA2's settled step error | at most 0.027 % | extracted | 0.017 | **0.433** | 0.006 |
+| `bias_startup` | Bias settling, worst of pd release and supply ramp | at most 250 ns | extracted | 69.6 | 97.3 | 56.8 |
 | `sndr` | Model SNDR, full-scale sine near Nyquist | at least 52 dB | model | | 53.81 | |
 | `sndr_stretch` | The same against the stretch row | at least 56 dB | model | | 53.81, missed | |
-| `phase_gap` | Smallest phase gap | at least 1.5 ns | schematic | 1.99 | 2.61 | 1.60 |
-| `phase_gap_max` | Largest phase gap | at most 3 ns | schematic | 2.16 | 2.82 | 1.72 |
-| `comparator_decision` | Comparator decision at 5 mV | at most 3 ns | schematic | 0.61 | 0.94 | 0.46 |
-| `subadc_threshold` | Threshold error at 0.57, 0.6 and 0.63 V of common mode | at most 25 mV | schematic | 3.0 | 3.0 | 1.0 |
+| `phase_gap` | Smallest phase gap | at least 1.5 ns | extracted | 2.68 | 3.64 | 2.09 |
+| `phase_gap_max` | Largest phase gap | at most 3 ns | extracted | 2.90 | **3.93** | 2.24 |
+| `comparator_decision` | Comparator decision at 5 mV | at most 3 ns | extracted | **12.26** | **none** | **11.46** |
+| `subadc_threshold` | Threshold error at 0.57, 0.6 and 0.63 V of common mode | at most 25 mV | extracted | 5.0 | 7.0 | 7.0 |
 | `feedback_switch` | Feedback switch Ron times 1 pF | at most 2 ns | schematic | 0.21 | 1.17 | 0.10 |
 | `logic_failures`, `logic_checked`, `logic_reset` | Logic bench and reset test | 0, at least 1024, 0 | RTL | 0, 1665, 0 | | |
 | `flow_violations`, `flow_setup_slack`, `flow_hold_slack` | Routed controller, slow and fast corners, 5 % derate | 0, at least 0 ns, at least 0 ns | routed layout | 0, 0.660, 0.142 | | |
 
-The burst codes were 1, 511, 640 and 1022 at typical and fast_hot and 0, 511,
-640 and 1022 at slow_cold, for ideal codes of 0.78, 511.50, 640.01 and
-1022.22. The model gave the same codes at typical and fast_hot, and 0, 511,
-639 and 1023 at slow_cold. The wake-up code at +360 mV was 972 (ideal 972.30)
-at every corner. The crossings of the corners are in `doc/crossings.md`, and
+The burst codes were 1, 511, 640 and 1022 at every corner, for ideal codes of
+0.78, 511.50, 640.01 and 1022.22. The model gave the same codes at typical and
+fast_hot, and 0, 511, 640 and 1023 at slow_cold. The wake-up code at +360 mV was 972 (ideal 972.30)
+at every corner. The `comparator_decision` figures come from
+`signoff sim signoff/leabit.toml subadc` at each corner on commit 647ae84,
+whose bench mends the table of decision slots; in the CI run the bench read
+one slot from the wrong output and printed no decision time. At slow_cold dl
+does not fall back 5 mV below the lower threshold found, so no time is
+printed there. The crossings of the corners are in `doc/crossings.md`, and
 the budget of the gain error term by term in `doc/gain-budget.md`.
 
 Each OTA's fold sources carry less than its tail current, so a cascode cuts
@@ -97,11 +101,17 @@ within the OTA's power cost the settling at slow_cold
 (`doc/notes/ota-fold-ratio.md`), and at slow_cold OTA2 overshoots in a 0.4 V
 step (`doc/notes/ota-step-slow-cold.md`). The model takes that change of gain
 with the residue size, which puts its SNDR at 53.81 dB where it gave 60.32 dB
-before. The chained gain cases miss 0.25 % through charge terms of up to
-0.45 mV that act as offsets after phase S, whose cause is not found
+before. The chained gain cases miss 0.25 % through charge terms that act as
+offsets after phase S, whose cause is not found
 (`doc/notes/gain-chained-charge-terms.md`), so the `gain` rows still judge the
-tracked level pair. Every row that is not met stands in `signoff/pending`
-with its best figure.
+tracked level pair. With every leaf extracted the chained cases reach 0.69 %
+(0.43 % with the OTA and the array alone extracted), and the tracked pair
+0.235 % at fast_hot and 0.239 % at ff 1.14 V 85 C (0.038 % and 0.056 %
+before), within the 0.25 % of the row but with little margin; which leaf's
+extraction moves it was not split. The drawn phase generator's largest gap
+and the drawn sub-ADC's decisions miss their rows
+(`doc/notes/phasegen-layout-gap-max.md`, `doc/notes/subadc-decision-time.md`).
+Every row that is not met stands in `signoff/pending` with its best figure.
 
 ### References
 
@@ -129,9 +139,11 @@ with 2 nH in series with each 50 ohm source gave the same codes as without.
 | `phasegen` | 22,652 um2 | 77.8 um x 291.0 um | 0 errors | match | `doc/phasegen-layout.png` |
 | `bias` | 22,556 um2 | 137.7 um x 163.8 um | 0 errors | match | `doc/bias-layout.png` |
 
-The areas, DRC and LVS are those of `signoff run signoff/ota.toml` and
-`signoff run signoff/caparray.toml` in the same CI run; both ended in SIGNOFF
-PASS. The plots are made by `make plots` (`scripts/plot_layout.py`, KLayout)
+The areas, DRC and LVS are those of each leaf's own `signoff run` in the same
+CI run. Every configuration but `capswitch.toml` ended in SIGNOFF PASS, and
+`capswitch.toml` in SIGNOFF OPEN, because its planted 2.5 fF output line
+escapes the gain row and stands in `signoff/pending` beside a 6 fF one that is
+caught. The plots are made by `make plots` (`scripts/plot_layout.py`, KLayout)
 from the GDS that `make layout` builds. GDS and extraction output are never
 committed.
 

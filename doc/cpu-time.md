@@ -8,6 +8,22 @@ unless they say otherwise.
 
 ## Whole CI
 
+The `.ci/run` of commit 17d3043 on a clean clone, with an empty HOME, the first
+with every leaf drawn and extracted in every macro bench, took 70 min 45 s of
+wall time and 303 min 55 s of user CPU plus 1 min 37 s of system CPU,
+305.5 CPU-minutes in all, on this machine's 8 cores. Four runs of the
+`subadc` bench shared the machine in its last ten minutes. 147 tests passed
+and none failed: `bias.toml`, `caparray.toml`, `ota.toml`, `phasegen.toml`
+and `subadc.toml` ended in SIGNOFF PASS, and `capswitch.toml` and
+`leabit.toml` in SIGNOFF OPEN, every open item standing in
+`signoff/pending`. The macro configuration's rows took 2906 s of wall time
+and its faults 345 s, and `capswitch.toml`'s gain bench and two planted
+faults 398 s. That is about twice the budget of 150 CPU-minutes, and on a
+machine with 2 cores the run would take over two hours, past the 120 minutes
+at which a CI run does not land. The row `ci-cpu-time` of `signoff/pending`
+keeps it. The paragraphs below describe the runs before the four leaves were
+drawn.
+
 The `.ci/run` of commit 28dd056 on a clean clone, with an empty HOME, took
 38 min 29 s of wall time and 164 min 17 s of user CPU plus 51 s of system CPU,
 165.1 CPU-minutes in all, with another sign-off run of the faults sharing the
