@@ -175,9 +175,10 @@ if found gt 0
 
   * Measure the decisions, slot start as td
   * Each slot names its output (1 for dh, 0 for dl) and its edge (1 rising,
-  * 0 falling), every entry set, because vector(9) counts from 0 to 8. An edge is measured only if the output stands on the other
-  * side at the slot start and reaches the new side later, because a failed
-  * measure stops the figures of the whole run.
+  * 0 falling). Every entry is set, because vector(9) counts from 0 to 8. An
+  * edge is measured only if the output stands on the other side at the slot
+  * start and reaches the new side later, because a failed measure stops the
+  * figures of the whole run.
   echo "subadc: measuring decisions"
   let starts = vector(9)
   let starts[0] = 25n

@@ -83,26 +83,28 @@ Every leaf is now drawn, and the macro configuration simulates the switch
 network, the sub-ADC, the phase generator and the bias from their merged
 extractions as well as the OTA's. Each figure is the user plus system time of
 `signoff sim CONFIG BENCH --corner C --samples 0` on a machine shared with
-other runs, whose load alone moved identical runs by up to a third.
+other runs, whose load alone moved identical runs by up to a third. "Magic's
+netlist" and "merged netlist" are extracted layouts, and "schematic" names the
+leaves that were not.
 
 | Bench | Configuration | Corner | Netlists | CPU (s) | Run |
 |---|---|---|---|---|---|
 | wake | leabit | typical | OTA and array extracted, other leaves schematic | 405.8 | commit 8b0fc54 |
 | wake | leabit | typical | every leaf but the sub-ADC extracted | 476.4 | commit dda0afe |
-| gain | leabit, with its low-supply case | typical | switch network schematic | 146.5 | branch of the switch network |
-| gain | leabit, with its low-supply case | typical | switch network extracted | 227.7 | the same |
-| gain | capswitch | typical, fast_hot | switch network extracted, trtol 7 | 138.6, 168.0 | the same |
-| gain | capswitch | slow_cold | switch network extracted, trtol 1 | 219.6 | the same |
-| gain, planted 6 fF line | capswitch | typical, fast_hot | trtol 1 | 257.2, 254.1 | the same |
+| gain | leabit, with its low-supply case | typical | switch network schematic | 146.5 | commits 17e6538 to a32d9e3 |
+| gain | leabit, with its low-supply case | typical | switch network extracted | 227.7 | the same commits |
+| gain | capswitch | typical, fast_hot | switch network extracted, trtol 7 | 138.6, 168.0 | the same commits |
+| gain | capswitch | slow_cold | switch network extracted, trtol 1 | 219.6 | the same commits |
+| gain, planted 6 fF line | capswitch | typical, fast_hot | trtol 1 | 257.2, 254.1 | the same commits |
 | gain, planted 2.5 fF line | capswitch | fast_hot | trtol 1 | 173.1 | commit e5810d1 |
-| subadc | leabit | typical | sub-ADC schematic | 121.2 | branch of the sub-ADC |
-| subadc | subadc | typical, slow_cold, fast_hot | Magic's netlist | 186.9, 165.8, 176.3 | the same |
-| subadc | leabit | typical | merged netlist | 134.6 | the same |
+| subadc | leabit | typical | sub-ADC schematic | 121.2 | commits d874794 to 5328c17 |
+| subadc | subadc | typical, slow_cold, fast_hot | Magic's netlist | 186.9, 165.8, 176.3 | the same commits |
+| subadc | leabit | typical | merged netlist | 134.6 | the same commits |
 | subadc, decisions rerun about the thresholds found | subadc | typical | Magic's netlist | 198.6 | commit 91f1888 |
-| phasegen | phasegen | typical, slow_cold, fast_hot | Magic's netlist | 92.7, 63.1, 82.1 | branch of the phase generator |
-| phasegen | leabit | fast_hot | merged netlist | 75.1 | the same |
-| bias | bias | typical, slow_cold, fast_hot | Magic's netlist | 49.9, 54.1, 46.3 | the same |
-| bias | leabit | slow_cold | merged netlist | 41.9 | the same |
+| phasegen | phasegen | typical, slow_cold, fast_hot | Magic's netlist | 92.7, 63.1, 82.1 | commits 77cc13e to 4b9ca70 |
+| phasegen | leabit | fast_hot | merged netlist | 75.1 | the same commits |
+| bias | bias | typical, slow_cold, fast_hot | Magic's netlist | 49.9, 54.1, 46.3 | the same commits |
+| bias | leabit | slow_cold | merged netlist | 41.9 | the same commits |
 
 The extracted switch network adds about half to the gain bench, and the
 extracted leaves together about a sixth to the wake-up. The whole
