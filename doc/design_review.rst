@@ -293,3 +293,10 @@ notes that each row names list with their commits.
        holds every phase low in power-down.
      - ``sleep`` prints ``i_stop_ua`` with the clock stopped, held by the
        row ``sleep_clock_stopped``
+   * - R21
+     - On large residues the averaged gain fails 0.25 % at slow_cold (d = +1)
+       and at ss, 1.14 V, 85 C (both signs).
+     - serious
+     - None; row 5 stands in ``signoff/pending``
+       (``leabit:spec:gain_every_case``).
+     - none; ``gain_cases`` runs at typical alone

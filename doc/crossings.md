@@ -125,14 +125,14 @@ slow_cold corner (`signoff/leabit.toml`), and its `ota_step` figures come from
 merge 4f65db9. CPU per run: `ota` 45 s to 77 s, `ota_step` and `gain`
 together 170 s to 183 s.
 
-The gain row holds at every crossing, 0.118 % at slow_cold being the worst,
-and the fast_wcs case that missed before is now 0.050 %. A cascode still cuts
-off in the 0.4 V steps at three of the four crossings, since each fold source
-carries less than the tail (`doc/notes/ota-fold-ratio.md`). Only at slow_cold,
-with the slow transistors and the wcs passives together, do the settled step
-errors miss their shares (`doc/notes/ota-step-slow-cold.md`); slow_bcs, with
-the same transistors, supply and temperature, meets them. These rows stand
-in `signoff/pending`.
+The gain row holds at every crossing on the tracked pair with d = 0, 0.118 %
+at slow_cold being the worst, and the fast_wcs case that missed before is now
+0.050 %. A cascode still cuts off in the 0.4 V steps at three of the four
+crossings, since each fold source carries less than the tail
+(`doc/notes/ota-fold-ratio.md`). Only at slow_cold, with the slow transistors
+and the wcs passives together, do the settled step errors miss their shares
+(`doc/notes/ota-step-slow-cold.md`); slow_bcs, with the same transistors,
+supply and temperature, meets them. These rows stand in `signoff/pending`.
 
 The burst at fast_hot_low on the same circuits (`signoff sim tb/crossings.toml
 convert --corner fast_hot_low --samples 0`, 1529 s of CPU on a shared machine)

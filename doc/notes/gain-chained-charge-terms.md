@@ -50,4 +50,5 @@ chained deck now runs as its own bench, `gain_cases`, whose row
 `gain_every_case` stands in `signoff/pending`, and the `gain` rows keep the
 tracked level pair, on which they are met. With the chained deck the rows
 `gain`, `gain_low_supply` and the drawn array's `gain` would miss at typical
-and fast_hot.
+and fast_hot, and the gain on large residues fails at slow_cold and at ss,
+1.14 V, 85 C.
