@@ -108,8 +108,9 @@ leaf extracted. The SNDR comes from
 the real-number model with its parameters from block runs of the same corner,
 and the noise in it is an estimate from `.noise`, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The `gain`,
-`gain_mismatch` and `gain_low_supply` rows judge the tracked pair of +-180 mV
-with d = 0 alone.
+`gain_mismatch`, `gain_low_supply` and `gain_skew` rows, and the `gain` rows of
+the drawn array and switch network, run `tb/gain.inc` and judge the tracked
+pair of +-180 mV with d = 0 alone.
 
 <!-- datasheet tables: begin -->
 
@@ -306,17 +307,20 @@ and not a limit of the specification.
 
 ## Limits of this datasheet
 
+The figures below come from the same `.ci/run` of commit 17d3043 as the tables,
+every leaf extracted, except where a bullet names a note, whose runs give them.
+
 - Each OTA's fold sources carry 0.73 to 0.86 of its tail current, so a cascode
   cuts off while the OTA slews in a large step, and at slow_cold the settled
-  step errors are 0.18 % (OTA1) and 0.41 % (OTA2). The gain rows hold at every
+  step errors are 0.19 % (OTA1) and 0.43 % (OTA2). The gain rows hold at every
   corner only on the tracked pair with d = 0. On large residues the averaged
   gain fails the 0.25 % at slow_cold (d = +1) and at ss, 1.14 V, 85 C (d = +1
   and d = -1), and the model's SNDR at slow_cold carries this term. The rows
   `ota_fold_ratio` and `ota_step_*` stand in `signoff/pending`.
-- The chained gain cases (`gain_cases`) reach 0.69 % at typical with every leaf
-  extracted through charge terms that act as offsets after S, so every d at two
-  residue sizes is not yet within 0.25 % (`doc/gain-budget.md`); on large
-  residues slow_cold and ss, 1.14 V, 85 C fail as well.
+- The chained gain cases (`gain_cases`) reach 0.69 % at typical, through charge
+  terms that act as offsets after S, so every d at two residue sizes is not yet
+  within 0.25 % (`doc/gain-budget.md`); on large residues slow_cold and ss,
+  1.14 V, 85 C fail as well.
 
 - The leaves are drawn but the macro is not assembled, so the wires between
   the leaves are estimated loads and the macro's own area is not known.
